@@ -1,0 +1,31 @@
+psrr: 20 mV of 1 MHz ripple on vdd and vdd_logic, tone of the sampled residue
+.include $ROOT/ip/residue_stage.sp
+.include $ROOT/ip/subadc.sp
+.include $ROOT/ip/calcomp.sp
+.include $ROOT/benches/stage_fixture.inc
+
+* ripple from 1.2 us on, after the common-mode loops have settled
+vdd vdd_dc 0 pwl(0 0 200n {vdd})
+vripple vdd vdd_dc sin(0 20m 1meg 1.2u)
+vlogic vdd_logic_dc 0 pwl(0 0 200n {vdd_logic})
+vripple_logic vdd_logic vdd_logic_dc sin(0 20m 1meg 1.2u)
+
+vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.2n 0.2n 49.8n 100n)
+rclk clk_s clk 50
+
+* constant input of +0.3 V, so d = +1 and the residue is -0.2 V
+vinp inp_s 0 1.05
+vinn inn_s 0 0.75
+
+.options method=gear reltol=1e-3 klu
+.save v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan)
++ v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 1n 2.22u
+wrdata psrr.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+.endc
+.end

@@ -1,0 +1,53 @@
+settling: full-scale steps from the opposite residue, 45 ns amplify phase against a long one
+.include $ROOT/ip/residue_stage.sp
+.include $ROOT/ip/subadc.sp
+.include $ROOT/ip/calcomp.sp
+.param thigh=50n tlow=50n period={thigh+tlow}
+.include $ROOT/benches/stage_fixture.inc
+vdd vdd 0 pwl(0 0 200n {vdd})
+vlogic vdd_logic 0 pwl(0 0 200n {vdd_logic})
+
+* clock with its low time set so that p2 rises 45 ns before p2e falls
+vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.2n 0.2n {thigh-0.2n} {period})
+rclk clk_s clk 50
+
+* plus and minus full scale in turn, changed 30 ns before each clock edge
+vinp inp_s 0 pulse(0.5 1.3 {10n+period-30n} 0.2n 0.2n {period-0.2n} {2*period})
+vinn inn_s 0 pulse(1.3 0.5 {10n+period-30n} 0.2n 0.2n {period-0.2n} {2*period})
+
+.options method=gear reltol=1e-3 klu
+.save v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan)
++ v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* phase delays at this corner
+tran 0.1n 330n
+let half = 0.5*vecmax(v(clk))
+* vectors stay with their plot, so the threshold is carried in a shell variable
+set threshold = "$&half"
+meas tran clock_fall when v(clk)=$threshold fall=1 td=250n
+meas tran p2_rise when v(xdut.p2)=$threshold rise=1 td=250n
+meas tran clock_rise when v(clk)=$threshold rise=1 td=300n
+meas tran p2e_fall when v(xdut.p2e)=$threshold fall=1 td=300n
+let low = 45n + (p2_rise - clock_fall) - (p2e_fall - clock_rise)
+echo "clock_low_ns = $&low"
+alterparam tlow = $&low
+reset
+
+tran 1n 2.01u
+meas tran amplify_start when v(xdut.p2)=$threshold rise=1 td=1u
+meas tran amplify_end when v(xdut.p2e)=$threshold fall=1 td=1u
+let amplify = (amplify_end - amplify_start)*1e9
+echo "amplify_ns = $&amplify"
+wrdata settle_short.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+
+alterparam tlow = 400n
+reset
+tran 2n 9u
+wrdata settle_long.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+.endc
+.end

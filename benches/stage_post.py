@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Figures of the stage bench, read from the waveforms that benches/stage.sp writes."""
+
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE = 1.6
+LSB = FULL_SCALE / 1024
+VCM = 0.9
+CM_WINDOW = 0.020
+RAMP_END = 200e-9
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    except ValueError as error:
+        raise MeasurementError(f"unparsed line in {path}: {error}") from error
+    if not header or rows.size == 0 or rows.shape[1] != len(header):
+        raise MeasurementError(f"{path} has {len(header)} names but {rows.shape[1] if rows.size else 0} columns")
+    return {name: rows[:, index] for index, name in enumerate(header)}
+
+
+def column(data, name):
+    if name not in data:
+        raise MeasurementError(f"missing waveform {name}")
+    return data[name]
+
+
+def crossings(time, values, level, rising):
+    above = values > level
+    if rising:
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = values[hits], values[hits + 1]
+    fraction = (level - start) / (stop - start)
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def at(time, values, when):
+    return np.interp(when, time, values)
+
+
+def conversions(data, logic_high):
+    """One entry for each clock edge at which a residue is frozen: sample time, residue, input, code."""
+    time = column(data, "time")
+    clock_edges = crossings(time, column(data, "v(clk)"), logic_high / 2, True)
+    p2e_falls = crossings(time, column(data, "v(xdut.p2e)"), logic_high / 2, False)
+    p2_falls = crossings(time, column(data, "v(xdut.p2)"), logic_high / 2, False)
+    residue = ((column(data, "v(resap)") - column(data, "v(resmn)"))
+               - (column(data, "v(resan)") - column(data, "v(resmp)")))
+    vin = column(data, "v(inp_s)") - column(data, "v(inn_s)")
+    result = []
+    for edge in clock_edges:
+        early = p2e_falls[(p2e_falls > edge) & (p2e_falls < edge + 5e-9)]
+        late = p2_falls[(p2_falls > edge) & (p2_falls < edge + 8e-9)]
+        if early.size == 0 or late.size == 0 or late[0] <= early[0]:
+            continue
+        sample = 0.5 * (early[0] + late[0])
+        high = at(time, column(data, "v(dhi)"), edge - 5e-9) > logic_high / 2
+        low = at(time, column(data, "v(dlo)"), edge - 5e-9) > logic_high / 2
+        code = 1 if (high and low) else (-1 if not (high or low) else 0)
+        result.append({
+            "edge": edge,
+            "sample": sample,
+            "residue": at(time, residue, sample),
+            "vin": at(time, vin, edge - 55e-9),
+            "code": code,
+            "cm_main": at(time, 0.5 * (column(data, "v(xdut.outmp)") + column(data, "v(xdut.outmn)")), sample),
+            "cm_aux": at(time, 0.5 * (column(data, "v(xdut.outap)") + column(data, "v(xdut.outan)")), sample),
+            "vref": at(time, column(data, "v(refp)") - column(data, "v(refn)"), sample),
+        })
+    return clock_edges, result
+
+
+def startup_clocks(clock_edges, converted):
+    """Clocks after the supply ramp until both common modes stay within the window."""
+    after_ramp = clock_edges[clock_edges > RAMP_END]
+    settled = [abs(c["cm_main"] - VCM) <= CM_WINDOW and abs(c["cm_aux"] - VCM) <= CM_WINDOW
+               for c in converted if c["edge"] > RAMP_END]
+    edges = [c["edge"] for c in converted if c["edge"] > RAMP_END]
+    if not settled or not settled[-1]:
+        raise MeasurementError("output common modes are not within 20 mV of 0.9 V at the end of the run")
+    last_bad = max((index for index, ok in enumerate(settled) if not ok), default=-1)
+    first_good_edge = edges[last_bad + 1]
+    return int(np.count_nonzero(after_ramp <= first_good_edge + 1e-12))
+
+
+def calibration_clocks(data, clock_edges, logic_high):
+    time = column(data, "time")
+    releases = crossings(time, column(data, "v(rst_n)"), logic_high / 2, True)
+    dones = crossings(time, column(data, "v(done)"), logic_high / 2, True)
+    if releases.size == 0:
+        raise MeasurementError("reset is never released")
+    dones = dones[dones > releases[0]]
+    if dones.size == 0:
+        raise MeasurementError("done never rises after reset")
+    return int(np.count_nonzero((clock_edges > releases[0]) & (clock_edges < dones[0]))), dones[0]
+
+
+def staircase_figures(converted, after):
+    steps = [c for c in converted if c["edge"] - 55e-9 > after and abs(c["vin"]) > 1e-6]
+    if len(steps) < 9:
+        raise MeasurementError(f"only {len(steps)} staircase conversions after calibration, at least 9 needed")
+    plus = [c for c in steps if abs(c["vin"] - FULL_SCALE / 2) < 1e-3]
+    minus = [c for c in steps if abs(c["vin"] + FULL_SCALE / 2) < 1e-3]
+    if not plus or not minus:
+        raise MeasurementError("staircase lacks a conversion at plus or minus full scale")
+    high, low = plus[0], minus[0]
+    ideal = lambda c: 2 * c["vin"] - c["code"] * c["vref"]
+    span = high["residue"] - low["residue"]
+    gain_error = span / (ideal(high) - ideal(low)) - 1
+    errors = np.array([c["residue"] - ideal(c) for c in steps])
+    offset = errors.mean()
+    worst = np.max(np.abs(errors - offset))
+    return {
+        "gain_error_pct": abs(gain_error) * 100,
+        "gain_error_signed_pct": gain_error * 100,
+        "residue_error_lsb": worst / 2 / LSB,
+        "offset_mv": offset * 1e3,
+        "staircase_levels": len(steps),
+    }, steps
+
+
+def power_mw(data, start, stop, supply):
+    time = column(data, "time")
+    current = -column(data, "i(vdd)")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasurementError("too few points in the power window")
+    charge = np.trapezoid(current[window], time[window])
+    return charge / (time[window][-1] - time[window][0]) * supply * 1e3
+
+
+def trim_code(data, logic_high):
+    bits = [at(column(data, "time"), column(data, f"v(trim{bit})"), column(data, "time")[-1]) > logic_high / 2
+            for bit in range(5)]
+    return sum(int(bit) << index for index, bit in enumerate(bits))
+
+
+def figures(data, supply, logic_high):
+    clock_edges, converted = conversions(data, logic_high)
+    result = {"startup_clocks": startup_clocks(clock_edges, converted)}
+    result["cal_clocks"], done_time = calibration_clocks(data, clock_edges, logic_high)
+    staircase, steps = staircase_figures(converted, done_time)
+    result.update(staircase)
+    result["power_mw"] = power_mw(data, steps[0]["edge"] - 100e-9, steps[-1]["edge"], supply)
+    result["trim_code"] = trim_code(data, logic_high)
+    return result
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        supply = float(os.environ["SIGNOFF_VDD"])
+        logic_high = float(os.environ.get("SIGNOFF_VDD_LOGIC", supply))
+        result = figures(load(os.path.join(folder, "stage.txt")), supply, logic_high)
+    except (MeasurementError, KeyError, ValueError) as error:
+        print(f"stage_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+Calibration logic and co-simulation
+-----------------------------------
+
+d_cosim found no ports
+   The Icarus instance reported 0 of 3 inputs and 0 of 10 outputs. An ``op`` analysis had run before the
+   transient in the same deck, and the co-simulation does not come back after it. The stage deck runs the
+   transient alone.
+
+Vector order of d_cosim
+   The XSPICE port lists follow each Verilog vector from its most significant bit, so ``in_bus[2:0]`` is listed
+   as ``[cmp rst_n clk]``. This was found with a three-bit test and is written next to the instance.
+
+Decision read on a stale comparator
+   A first self-check of ``cal_ctrl`` ended on wrong codes because the model comparator answered after the edge
+   at which the logic reads it. In the stage the latch decides during the strobe clock, so the decision is
+   ready a whole clock before it is read, and the check now models it that way.
+
+Clock generator
+---------------
+
+Slow phase edges at ss_cold
+   With two-stage drivers the 3 pF of switch gates on p1 and p2 gave 4.8 ns edges at ss_cold. The drivers now
+   have four (true) and three (complement) stages ending in 32/64 um inverters, which gives 1.2 ns at ss_cold.
+
+p2e to p2 delay
+   A four-inverter delay of 1 ns at tt grew to 3.5 ns at ss_cold and ate into the amplify phase. Two long-channel
+   inverters set it now (1.1 ns at tt, 1.6 ns at ss_cold).
+
+Benches
+-------
+
+Mismatch runs while designing
+   ``signoff sim`` runs the mismatch samples of any row with ``samples`` on the same bench, so a single stage run
+   at tt started nine simulations. Use ``--samples 0`` while designing.
+
+Double clock edges in the co-simulation
+   In the stage run the calibration sequence skipped and repeated states, although the same logic ran correctly
+   in a small deck. The input bridge had an undefined band between 45 % and 55 % of the supply, and the many
+   time points of the stage's edges landed inside it, so the logic saw 0-x and then x-1, two rising edges. The
+   bridge now switches at half the supply with no band.
+
+Floating sampling bus
+   The common modes of both amplifiers collapsed after power-up and recovered only when calibration began.
+   The input-select gate drove the conversion switch with the inverse of what it should, so outside
+   calibration no switch fed the sampling bus and the bottom plates sampled a floating node. The two
+   inverters of ``input_select`` now take cal and its complement the right way round.
+
+Main amplifier
+--------------
+
+Regular-threshold PMOS
+   ``pfet_01v8`` has a threshold near 1 V in this kit, so a 10/0.5 um device carried only 3.5 uA at 1 V of
+   source-gate voltage and the first-stage outputs sat at 0.63 V. Every PMOS of the amplifier is lvt.
+
+Low first-stage gain
+   The lvt PMOS at L = 0.5 um has a large output conductance, and the 100 kohm common-mode sense resistors loaded
+   the first stage, which gave 51 dB. Cascodes on both sides of the first stage and 500 kohm sense resistors give
+   69 dB.
+
+Ringing common-mode loop of the first stage
+   The 500 kohm sense resistors with the load-gate capacitance put a pole near 3 MHz in the first stage's own
+   common-mode loop, and its margin fell to 22 degrees. A 50 fF capacitor across each resistor restored it.
+
+Supply current 50 % high
+   Channel-length modulation in short mirrors raised the tail and the second stage. Mirrors are now L = 1 um and
+   the second stage is 120/0.5 um, which gives 1.1 mA.
+
+Auxiliary amplifier
+-------------------
+
+Cascodes in triode
+   A single-diode bias put the PMOS cascode gate 0.4 V low, which cost 10 to 30 dB of gain, and it tracked
+   temperature badly at ss_hot. The cascode bias is now a triode device over a cascode replica, with the PMOS
+   cascodes at L = 0.7 um and the loads at L = 1 um.
+
+Feedback factor below the plan
+   The 60/0.35 um lvt input pair adds about 0.3 pF per input, so the loop's feedback factor is about 0.25
+   instead of 0.31. The loop still crosses at 99 MHz at tt with 93 degrees.
+
+Comparators
+-----------
+
+Sub-ADC thresholds pulled by kickback
+   The four input gates of each comparator pulled both high-impedance ladder taps at every strobe, and inputs
+   0.1 V from a threshold gave the wrong code. About 1 pF of MIM on each tap holds them.
+
+Charge on floating plates
+   Opening the calibration comparator's bottom plates left about 1 mV at the preamplifier input, with opposite
+   signs in the two cycles, because the plates are fed through different source impedances. A switch between
+   the last preamplifier stage and its output capacitors now freezes the latch input at the fall of p2e.
+
+Auto-zero charge injection under mismatch
+   The threshold mismatch of the switches that tie the preamplifier inputs to vcm left up to 1.26 mV of residual
+   offset at the residue. The vcm ties now close only for the first few nanoseconds of auto-zero and are minimum
+   size, while the shorts across each input pair stay closed until p2e falls (0.14 mV worst of 16 samples at tt).
+
+Benches
+-------
+
+Operating point of switched-capacitor nodes
+   Nodes that only capacitors touch have no DC path. Very large resistors lost to junction leakage at 85 C and
+   left the amplifiers off. The loop and noise benches reach them through 1e9 H chokes, and the common-mode
+   control nodes through a servo source behind a choke that sets the level the refresh would settle to. These
+   parts sit in the benches only and have no effect above a few hertz.
+
+Simulation time of the whole stage
+   One stage run took 19 CPU minutes at reltol = 1e-4, against 4 in the plan. With KLU and reltol = 1e-3 it took
+   10.5 minutes, and the two runs agreed on every residue within 10 uV and on the gain error within 0.001
+   percentage points (0.0389 % against 0.0397 % at tt). The transient benches of the whole stage therefore run at
+   reltol = 1e-3 with KLU. The run still takes more than twice the plan's CPU time; most of it goes into the
+   500 time points that every clock's edges force.

@@ -1,0 +1,140 @@
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("stage_post", ROOT / "benches" / "stage_post.py")
+stage_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(stage_post)
+
+HIGH = 1.8
+PERIOD = 100e-9
+NAMES = ["time", "v(clk)", "v(xdut.p2e)", "v(xdut.p2)", "v(resmp)", "v(resmn)", "v(resap)", "v(resan)",
+         "v(xdut.outmp)", "v(xdut.outmn)", "v(xdut.outap)", "v(xdut.outan)", "v(refp)", "v(refn)",
+         "v(dhi)", "v(dlo)", "v(done)", "v(rst_n)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)",
+         "v(inp_s)", "v(inn_s)", "i(vdd)"]
+
+
+def ideal_code(vin):
+    return 1 if vin > 0.2 else (-1 if vin < -0.2 else 0)
+
+
+def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 0.05, -0.05), settle_clock=5,
+              done_clock=20, current=1e-3, bad_level=None, bad_error=0.0):
+    """A stage that freezes gain * ideal residue at each p2e fall, with the bench's clocking."""
+    clocks = 22 + len(levels) + 2
+    step = 0.5e-9
+    time = np.arange(0, clocks * PERIOD, step)
+    phase = np.mod(time - 10e-9, PERIOD)
+    clk = np.where((phase >= 0) & (phase < 50e-9), HIGH, 0.0)
+    p2e = np.where((phase >= 52e-9) | (phase < 0.5e-9), HIGH, 0.0)
+    p2 = np.where((phase >= 52e-9) | (phase < 1.5e-9), HIGH, 0.0)
+    edge_index = np.floor((time - 10e-9) / PERIOD).astype(int)
+    vin = np.zeros_like(time)
+    residue = np.zeros_like(time)
+    dhi = np.zeros_like(time)
+    dlo = np.zeros_like(time)
+    first = 22
+    for number, level in enumerate(levels):
+        clock = first + number
+        applied = (time >= 10e-9 + clock * PERIOD - 30e-9) & (time < 10e-9 + (clock + 1) * PERIOD - 30e-9)
+        vin[applied] = level
+        code = ideal_code(level)
+        held = (edge_index == clock) & (phase >= 50e-9) | (edge_index == clock + 1) & (phase < 2e-9)
+        dhi[held] = HIGH if code == 1 else 0.0
+        dlo[held] = HIGH if code >= 0 else 0.0
+        value = gain * (2 * level - code * 0.8)
+        if bad_level is not None and level == bad_level:
+            value += bad_error
+        frozen = (edge_index == clock + 1) & (phase < 2e-9)
+        residue[frozen] = value
+    cm_main = np.where(edge_index >= settle_clock, 0.9, 0.7)
+    done = np.where(time > 10e-9 + done_clock * PERIOD + 0.5e-9, HIGH, 0.0)
+    rst_n = np.where(time > 1030e-9, HIGH, 0.0)
+    columns = {
+        "time": time, "v(clk)": clk, "v(xdut.p2e)": p2e, "v(xdut.p2)": p2,
+        "v(resap)": 0.9 + residue / 4, "v(resmn)": 0.9 - residue / 4,
+        "v(resan)": 0.9 - residue / 4, "v(resmp)": 0.9 + residue / 4,
+        "v(xdut.outmp)": cm_main, "v(xdut.outmn)": cm_main, "v(xdut.outap)": cm_main, "v(xdut.outan)": cm_main,
+        "v(refp)": np.full_like(time, 1.3), "v(refn)": np.full_like(time, 0.5),
+        "v(dhi)": dhi, "v(dlo)": dlo, "v(done)": done, "v(rst_n)": rst_n,
+        "v(trim0)": np.full_like(time, HIGH), "v(trim1)": np.zeros_like(time), "v(trim2)": np.zeros_like(time),
+        "v(trim3)": np.zeros_like(time), "v(trim4)": np.full_like(time, HIGH),
+        "v(inp_s)": 0.9 + vin / 2, "v(inn_s)": 0.9 - vin / 2, "i(vdd)": np.full_like(time, -current),
+    }
+    return columns
+
+
+def write(path, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(NAMES) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in NAMES]))
+
+
+def test_ideal_stage_has_no_error():
+    result = stage_post.figures(waveforms(), 1.8, HIGH)
+    assert result["gain_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert result["residue_error_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["trim_code"] == 17
+
+
+def test_gain_error_sign_and_size():
+    high = stage_post.figures(waveforms(gain=1.002), 1.8, HIGH)
+    low = stage_post.figures(waveforms(gain=0.999), 1.8, HIGH)
+    assert high["gain_error_signed_pct"] == pytest.approx(0.2, rel=1e-3)
+    assert low["gain_error_signed_pct"] == pytest.approx(-0.1, rel=1e-3)
+    assert low["gain_error_pct"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_residue_error_in_input_lsb():
+    # 3.125 mV of residue error on one level is one LSB at the input, less its share of the mean offset
+    levels = (0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 0.05, -0.05)
+    result = stage_post.figures(waveforms(bad_level=0.6, bad_error=2 * stage_post.LSB), 1.8, HIGH)
+    assert result["residue_error_lsb"] == pytest.approx(1 - 1 / len(levels), rel=1e-3)
+
+
+def test_worst_error_picked_in_either_order():
+    first = stage_post.figures(waveforms(levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 0.05, -0.05),
+                                         bad_level=-0.6, bad_error=0.004), 1.8, HIGH)
+    second = stage_post.figures(waveforms(levels=(-0.6, 0.6, -0.8, 0.8, -0.21, 0.21, -0.19, 0.19, -0.05, 0.05),
+                                          bad_level=-0.6, bad_error=0.004), 1.8, HIGH)
+    assert first["residue_error_lsb"] == pytest.approx(second["residue_error_lsb"], rel=1e-6)
+    assert first["residue_error_lsb"] > 1
+
+
+def test_startup_and_calibration_clocks():
+    result = stage_post.figures(waveforms(settle_clock=7, done_clock=20), 1.8, HIGH)
+    # edges after the 200 ns ramp are clocks 2, 3, ...; the common mode is right from clock 7
+    assert result["startup_clocks"] == 6
+    # reset is released at 1030 ns; edges 11 to 20 lie before done
+    assert result["cal_clocks"] == 10
+
+
+def test_power_from_supply_current():
+    result = stage_post.figures(waveforms(current=2e-3), 1.8, HIGH)
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
+
+
+def test_file_round_trip_and_failures(tmp_path):
+    path = tmp_path / "stage.txt"
+    write(path, waveforms())
+    assert stage_post.figures(stage_post.load(path), 1.8, HIGH)["cal_clocks"] == 10
+    with pytest.raises(stage_post.MeasurementError):
+        stage_post.load(tmp_path / "missing.txt")
+    path.write_text("time v(clk)\n0 1 2\nnot numbers\n")
+    with pytest.raises(stage_post.MeasurementError):
+        stage_post.load(path)
+
+
+def test_missing_done_fails():
+    columns = waveforms()
+    columns["v(done)"] = np.zeros_like(columns["time"])
+    with pytest.raises(stage_post.MeasurementError):
+        stage_post.figures(columns, 1.8, HIGH)
+
+
+def test_unsettled_common_mode_fails():
+    with pytest.raises(stage_post.MeasurementError):
+        stage_post.figures(waveforms(settle_clock=1000), 1.8, HIGH)
