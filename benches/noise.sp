@@ -97,7 +97,7 @@ lgan gan vcm 1e9
 
 * The CMFB sense nodes hold their level by charge. Behavioural sources give the operating point
 * that charge through 1e9 H chokes, which play no part in the noise band.
-bcmm ncmm 0 v = v(ibm) + 0.5*(v(outmp)+v(outmn)) - v(vcm)
+bcmm ncmm 0 v = v(xmain.cmbias) + 0.5*(v(outmp)+v(outmn)) - v(vcm)
 lcmm ncmm xmain.cmg 1e9
 bcma ncma 0 v = v(xaux.cmref) + 0.5*(v(outap)+v(outan)) - v(vcm)
 lcma ncma xaux.cmctl 1e9

@@ -35,7 +35,7 @@ vgz gz 0 0
 
 * The CMFB holds vcmg - vocm = vbias - vcm by charge. This source gives the operating point that
 * charge, through a 1e9 H choke, so it plays no part above a few hertz.
-bcm ncm 0 v = v(ib) + 0.5*(v(op)+v(on)) - v(vcm)
+bcm ncm 0 v = v(xota.cmbias) + 0.5*(v(op)+v(on)) - v(vcm)
 lcm ncm xota.cmg 1e9
 
 * feedback network, side a (inp, feedback from outn)

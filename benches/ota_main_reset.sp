@@ -26,7 +26,7 @@ xota sa sb op on vcm ib p1 p1b p2 p2b vdda 0 ota_main
 xwire sa sb op on 0 ota_main_wires
 
 * operating point of the CMFB charge, as in the loop bench
-bcm ncm 0 v = v(ib) + 0.5*(v(op)+v(on)) - v(vcm)
+bcm ncm 0 v = v(xota.cmbias) + 0.5*(v(op)+v(on)) - v(vcm)
 lcm ncm xota.cmg 1e9
 
 * flip-around network, d = 0: the sample of -0.4 V on side a gives +0.8 V out

@@ -5,10 +5,9 @@ psrr: 20 mV of 1 MHz ripple on vdd and vdd_logic, tone of the sampled residue
 .include $ROOT/benches/stage_fixture.inc
 
 * ripple from 1.2 us on, after the common-mode loops have settled
-vdd vdd_dc 0 pwl(0 0 200n {vdd})
-vripple vdd vdd_dc sin(0 20m 1meg 1.2u)
-vlogic vdd_logic_dc 0 pwl(0 0 200n {vdd_logic})
-vripple_logic vdd_logic vdd_logic_dc sin(0 20m 1meg 1.2u)
+* One behavioural source each: a ramp source in series with a sine source slowed the run several times.
+bsupply vdd 0 v = {vdd}*min(time/200n, 1) + (time > 1.2u ? 20m*sin(6.283185307*1meg*(time - 1.2u)) : 0)
+blogic vdd_logic 0 v = {vdd_logic}*min(time/200n, 1) + (time > 1.2u ? 20m*sin(6.283185307*1meg*(time - 1.2u)) : 0)
 
 vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.2n 0.2n 49.8n 100n)
 rclk clk_s clk 50

@@ -85,15 +85,23 @@ def conversions(data, logic_high):
 
 
 def startup_clocks(clock_edges, converted):
-    """Clocks after the supply ramp until both common modes stay within the window."""
+    """Clocks after the supply ramp until both common modes stay within the window.
+
+    A run that ends outside the window gives one more than the clocks it ran, so the figure still fails
+    against any limit inside the run.
+    """
     after_ramp = clock_edges[clock_edges > RAMP_END]
-    settled = [abs(c["cm_main"] - VCM) <= CM_WINDOW and abs(c["cm_aux"] - VCM) <= CM_WINDOW
-               for c in converted if c["edge"] > RAMP_END]
-    edges = [c["edge"] for c in converted if c["edge"] > RAMP_END]
-    if not settled or not settled[-1]:
-        raise MeasurementError("output common modes are not within 20 mV of 0.9 V at the end of the run")
+    samples = [c for c in converted if c["edge"] > RAMP_END]
+    if not samples:
+        raise MeasurementError("no conversion after the supply ramp")
+    settled = [abs(c["cm_main"] - VCM) <= CM_WINDOW and abs(c["cm_aux"] - VCM) <= CM_WINDOW for c in samples]
+    if not settled[-1]:
+        last = samples[-1]
+        print(f"stage_post: common modes {last['cm_main']:.4f} V and {last['cm_aux']:.4f} V at the end of the run",
+              file=sys.stderr)
+        return int(after_ramp.size) + 1
     last_bad = max((index for index, ok in enumerate(settled) if not ok), default=-1)
-    first_good_edge = edges[last_bad + 1]
+    first_good_edge = samples[last_bad + 1]["edge"]
     return int(np.count_nonzero(after_ramp <= first_good_edge + 1e-12))
 
 

@@ -135,6 +135,9 @@ def test_missing_done_fails():
         stage_post.figures(columns, 1.8, HIGH)
 
 
-def test_unsettled_common_mode_fails():
-    with pytest.raises(stage_post.MeasurementError):
-        stage_post.figures(waveforms(settle_clock=1000), 1.8, HIGH)
+def test_unsettled_common_mode_counts_past_the_run():
+    columns = waveforms(settle_clock=1000)
+    result = stage_post.figures(columns, 1.8, HIGH)
+    edges = stage_post.crossings(columns["time"], columns["v(clk)"], HIGH / 2, True)
+    assert result["startup_clocks"] == int((edges > stage_post.RAMP_END).sum()) + 1
+    assert result["startup_clocks"] > 16
