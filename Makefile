@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all rtl ip test stage check signoff clean
+.PHONY: all rtl ip test stage stage-cpu check signoff clean
 
 all: rtl ip
 
@@ -26,6 +26,10 @@ test: all
 # one bench at one corner while designing, e.g. make stage CORNER=ss_cold
 stage: all
 	$(SIGNOFF) sim signoff/residue.toml stage --corner $(CORNER)
+
+# CPU time of one stage run at tt (user and system seconds of signoff and its ngspice child)
+stage-cpu: all
+	/usr/bin/time -f "stage run at tt: %U s user, %S s system" $(SIGNOFF) sim signoff/residue.toml stage --corner tt --samples 0 --out build/stage-cpu
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status

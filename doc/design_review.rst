@@ -22,26 +22,27 @@ stands in ``signoff/pending``.
        search ended at code 0 or 31.
      - blocking
      - CMa and CMb take the main outputs uncrossed; only the series adder CA is crossed (``ip/calcomp.sp``).
-     - ``stage`` at tt: the search lands inside the range and ``gain_error_pct`` is met.
+     - ``stage`` at tt: the search ends at code 16 and the gain error is 0.042 % (schematic).
    * - 2
      - Cc was never emptied. The open-loop main OTA keeps most of the last residue through the sample phase,
        so the sum gained c times the previous residue.
      - blocking
      - The main outputs are shorted in p1 (``xshm``), and so are the first-stage outputs inside ``ota_main``
        (row 12).
-     - ``settling`` (full-scale steps from the opposite residue) and the alternating staircase in ``stage``.
+     - ``settling`` (full-scale steps from the opposite residue) and the alternating staircase in ``stage``;
+       ``ota_main_reset`` prints the memory left after one sample phase.
    * - 3
      - At ss_cold a regular-threshold transmission gate is off at mid-scale (80 kohm at 0.9 V).
      - blocking
      - Every analog switch is an lvt transmission gate (``switch_tg``), 12/0.35 um NMOS with 24/0.35 um PMOS
        or larger.
-     - ``switch`` bench at ss_cold: largest on-resistance from 0.45 to 1.35 V.
+     - ``switch`` bench: 844 ohm largest from 0.45 to 1.35 V at ss_cold (project row ``switch_resistance``).
    * - 4
      - With two clocks per bit, cycle A of each bit ran on the old code and codes 20.5 to 24.5 all ended at 24.
      - blocking
      - Three clocks per bit in ``cal_ctrl`` (store, compare, strobe); the decision is held by the comparator
        latch and read at the start of the next comparison.
-     - ``stage`` at tt (``cal_clocks``, ``gain_error_pct``); the logic bench with every target code is pending.
+     - ``stage`` at tt (47 clocks, 0.042 %); the logic bench with every target code is pending.
    * - 5
      - The residue's error is the product of the two loops' errors, so two 40 MHz loops leave about 0.08 %
        at 45 ns.
