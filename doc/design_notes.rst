@@ -114,3 +114,16 @@ Simulation time of the whole stage
    percentage points (0.0389 % against 0.0397 % at tt). The transient benches of the whole stage therefore run at
    reltol = 1e-3 with KLU. The run still takes more than twice the plan's CPU time; most of it goes into the
    500 time points that every clock's edges force.
+
+Dev runs without the kit's compatibility mode
+   Runs of a copied deck in plain ngspice showed the auxiliary output common mode 17 to 28 mV low, while the
+   same stage through the sign-off wrapper sat within 9 mV. The wrapper sets ``ngbehavior=hsa``, which the kit
+   needs for devices with several fingers, and without it the multi-finger CMFB devices no longer matched their
+   replica. Every figure in the documents comes from runs through ``signoff``.
+
+Auxiliary common mode under mismatch
+   In two of the eight mismatch samples of the stage at tt the auxiliary output common mode sat 24 mV below
+   0.9 V, outside the 20 mV start-up window, although start-up is judged at the corners only and met there
+   (10 clocks at ss_cold). The refresh replica of ``ota_aux`` is 1/5 of one side, so its mismatch moves the
+   reference by several millivolts, and the kick of the adder switches at the fall of p2e adds 3 to 6 mV. A
+   larger replica, or a refresh referred to the p2e instant, is the next step.

@@ -30,7 +30,41 @@ ngspice deck (`benches/`).
 ## Results
 
 <!-- results start: written by scripts/readme_table.py -->
-No sign-off run is recorded yet.
+From `.ci/run` (`make check`, whole `signoff run signoff/residue.toml`) on a clean clone of commit bf4dee6, 16 minutes of wall time and 128 CPU minutes on 8 cores. Every figure comes from the schematic netlist, because no layout is drawn yet, and the noise row is an estimate from .noise plus sampled kT/C. Rows that are not measured stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.044941 | % | ss_cold | 0.00046996 | 0.044941 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.082719 | % | tt sample 1 | 0.030848 | 0.082719 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.044941 | % | ss_cold | 0.00046996 | 0.044941 | met on the schematic (stretch) |
+| clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.14632 | LSB | tt | 0.14632 | 0.14632 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.14632 | LSB | tt | 0.026294 | 0.14632 | met on the schematic |
+| clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
+| supply power while converting, calibration logic excluded | at most 7 | 3.2435 | mW | tt | 3.2435 | 3.2435 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0052016 | % | ss_cold | 0.00048421 | 0.0052016 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 81.007 | deg | ff_hot | 81.007 | 94.283 | met on the schematic |
+| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 91.705 | deg | ff_hot | 91.705 | 99.584 | met on the schematic |
+| phase margin of the main amplifier's common-mode loop | at least 55 | 119.6 | deg | ss_hot | 119.6 | 124.35 | met on the schematic |
+| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 65.395 | deg | tt | 65.395 | 68.654 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 248.13 | uV rms | ff_hot | 201.54 | 248.13 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 48.076 | dB | tt sample 1 | 48.076 | 77.759 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14038 | mV | tt sample 2 | 0.0012207 | 0.14038 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 |  | pp |  |  |  | not measured |
+| smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 |  | % |  |  |  | not measured |
+| largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 |  | % |  |  |  | not measured |
+| gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 |  | % |  |  |  | not measured |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 |  | dB |  |  |  | not measured (stretch) |
+| failed checks of the self-checking bench around the model | at most 0 |  | checks |  |  |  | not measured |
+| outputs that are unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| violations left by the detailed router | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
+| differential output left from a +0.8 V residue after one 48 ns sample phase | at most 0.05 | 0.0089484 | % | ss_cold | 8.5909e-11 | 0.0089484 | met on the schematic |
+| wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V at the end of a clocked run from power-up | at most 10 | 5.9539 | mV | ss_cold | 1.6338 | 5.9539 | met on the schematic |
+| main amplifier's output common mode against 0.9 V at the end of a clocked run from power-up | at most 10 | 4.2034 | mV | ss_hot | 1.1341 | 4.2034 | met on the schematic |
 <!-- results end -->
 
 ## Commands
@@ -43,6 +77,13 @@ No sign-off run is recorded yet.
 `make check` is what `.ci/run` calls. It builds the logic for the co-simulation (`build/rtl/cal_ctrl.vvp`) and the
 generated trim netlist, runs the measurement scripts' tests with pytest, runs `signoff run` on every configuration
 in `signoff/`, and prints `signoff/pending`.
+
+## Simulation time
+
+One stage run at tt (power-up, calibration, span and a twelve-level staircase, 6.45 us) took 783 s of user CPU time,
+measured by `make stage-cpu` on this machine while a full sign-off run shared its cores. The plan allowed
+4 CPU minutes, which the stage does not meet. The transient benches of the whole stage run at reltol = 1e-3 with
+KLU, because at reltol = 1e-4 the same deck took about twice as long and gave the same residues within 10 uV.
 
 ## Tools
 
