@@ -109,8 +109,8 @@ Operating point of switched-capacitor nodes
    parts sit in the benches only and have no effect above a few hertz.
 
 Simulation time of the whole stage
-   One stage run took 19 CPU minutes at reltol = 1e-4, against 4 in the plan. With KLU and reltol = 1e-3 it took
-   10.5 minutes, and the two runs agreed on every residue within 10 uV and on the gain error within 0.001
+   A copy of the stage deck run directly in ngspice at tt took 19 CPU minutes at reltol = 1e-4, against 4 in the
+   plan. With KLU and reltol = 1e-3 it took 10.4 minutes, and the two runs agreed on every residue within 10 uV and on the gain error within 0.001
    percentage points (0.0389 % against 0.0397 % at tt). The transient benches of the whole stage therefore run at
    reltol = 1e-3 with KLU. The run still takes more than twice the plan's CPU time; most of it goes into the
    500 time points that every clock's edges force.

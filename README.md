@@ -83,7 +83,9 @@ in `signoff/`, and prints `signoff/pending`.
 One stage run at tt (power-up, calibration, span and a twelve-level staircase, 6.45 us) took 783 s of user CPU time,
 measured by `make stage-cpu` on this machine while a full sign-off run shared its cores. The plan allowed
 4 CPU minutes, which the stage does not meet. The transient benches of the whole stage run at reltol = 1e-3 with
-KLU, because at reltol = 1e-4 the same deck took about twice as long and gave the same residues within 10 uV.
+KLU. A copy of the stage deck run directly in ngspice at tt (without the compatibility mode that `signoff` sets)
+took 10.4 CPU minutes at reltol = 1e-3 and 19.1 at reltol = 1e-4, and the two runs gave the same residues within
+10 uV.
 
 ## Tools
 
