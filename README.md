@@ -30,7 +30,7 @@ ngspice deck (`benches/`).
 ## Results
 
 <!-- results start: written by scripts/readme_table.py -->
-From `.ci/run` (`make check`, whole `signoff run signoff/residue.toml`) on a clean clone of commit bf4dee6, 16 minutes of wall time and 128 CPU minutes on 8 cores. Every figure comes from the schematic netlist, because no layout is drawn yet, and the noise row is an estimate from .noise plus sampled kT/C. Rows that are not measured stand in `signoff/pending`.
+From `.ci/run` (`make check`, whole `signoff run signoff/residue.toml`) on a clean clone of commit 3489b09, 14 minutes of wall time and 107 CPU minutes on 8 cores. An earlier clean-clone run of commit bf4dee6 gave the same table. Every figure comes from the schematic netlist, because no layout is drawn yet, and the noise row is an estimate from .noise plus sampled kT/C. Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
