@@ -1,13 +1,15 @@
 # gopen-residue: build, bench and sign-off
 PYTHON ?= python3
+# the kit tools' Python, which has the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all rtl ip test stage stage-cpu check signoff clean
+.PHONY: all rtl ip layout plots test stage stage-cpu check signoff crossed clean
 
-all: rtl ip
+all: rtl ip layout
 
 rtl: build/rtl/cal_ctrl.vvp
 
@@ -19,6 +21,17 @@ ip: ip/trim_coupling.sp
 
 ip/trim_coupling.sp: scripts/gen_trim_coupling.py
 	$(PYTHON) $< > $@
+
+# drawn cells, with devices from Magic's own generator
+LAYOUT_SOURCES := $(wildcard layout/*.py)
+layout: build/gds/ota_main.gds build/gds/ota_aux.gds
+
+build/gds/ota_main.gds build/gds/ota_aux.gds &: $(LAYOUT_SOURCES)
+	$(PYTHON_EXE) layout/draw_otas.py
+
+# PNG views of the drawn cells, committed in doc/
+plots: layout
+	$(PYTHON_EXE) layout/plot_cells.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -33,6 +46,16 @@ stage-cpu: all
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# block benches at the crossed corners, outside CI; the table goes into doc/crossed_corners.rst
+crossed:
+	@mkdir -p build/crossed
+	@commit=$$(git rev-parse --short HEAD); changed=$$(git status --short ip/ | grep -q . && echo --ip-changed); \
+	/usr/bin/time -o build/crossed/cpu.txt -f "%U %S" $(SIGNOFF) run corners/crossed.toml -j 2; status=$$?; \
+	seconds=$$(tail -n 1 build/crossed/cpu.txt | awk '{print $$1 + $$2}'); \
+	$(PYTHON) scripts/crossed_table.py build/signoff/crossed/spec/values.csv corners/crossed.toml \
+		--record doc/crossed_corners.rst --commit $$commit --cpu-seconds $$seconds $$changed || status=1; \
+	exit $$status
 
 check: test signoff
 	@echo "Pending items (signoff/pending):"; cat signoff/pending

@@ -89,5 +89,7 @@ echo "sign_ok = $&sign_ok"
 echo "offset_mv = $&offset_mv"
 echo "offset_signed_mv = $&offset_signed_mv"
 echo "calcomp_idd_ua = $idd_text"
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

@@ -1,192 +1,117 @@
-main and auxiliary OTA loop gains, differential and common mode, amplify and sample phases
+main and auxiliary OTA loop gains, differential and common mode, amplify and sample phases, in the stage network
+.include $ROOT/ip/signal_path.sp
+.include $ROOT/ip/calcomp.sp
+.include $ROOT/ip/ota_main.sp
+.include $ROOT/ip/ota_aux.sp
+.include $ROOT/ip/switch_tg.sp
+.include $ROOT/ip/trim_coupling.sp
+.include $ROOT/ip/route_main.sp
+.include $ROOT/ip/route_aux.sp
+.include $ROOT/ip/calcomp_preamp.sp
+.include $ROOT/ip/strongarm.sp
+.include $ROOT/ip/gate_inv.sp
+.include $ROOT/ip/gate_nand2.sp
+.include $ROOT/ip/gate_nor2.sp
 
-* supplies and phases, shared by both fixtures
+* supplies, bias and references
 vsup vdd 0 {vdd}
+iibm vdd ibm 10u
+iiba vdd iba 10u
+iibc vdd ibc 10u
+vrp refp 0 1.3
+vrn refn 0 0.5
+vcms vcms 0 0.9
+rcms vcms vcm 50
+vsps vsp 0 0.9
+vsns vsn 0 0.9
+
+* phases held at DC, amplify phase first; p1e and p2e share the p1 and p2 sources
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
 
-* main OTA fixture, references
-vdda vdda 0 {vdd}
-iib vdda ib 10u
-vcms vcms 0 0.9
-rcms vcms vcm 50
-vauxs vauxs 0 0.9
-rauxs vauxs aux 100
+* conversion at d = 0, trim code 16
+vdz dacz 0 {vdd}
+vdzb daczb 0 0
+vdp dacp 0 0
+vdpb dacpb 0 {vdd}
+vdn dacn 0 0
+vdnb dacnb 0 {vdd}
+vcal cal 0 0
+vcalb calb 0 {vdd}
+vt4 t4 0 {vdd}
+vt4b t4b 0 0
+vt3 t3 0 0
+vt3b t3b 0 {vdd}
+vt2 t2 0 0
+vt2b t2b 0 {vdd}
+vt1 t1 0 0
+vt1b t1b 0 {vdd}
+vt0 t0 0 0
+vt0b t0b 0 {vdd}
 
-* amplifier and wire estimate
-xota sa sb op on vcm ib p1 p1b p2 p2b vdda 0 ota_main
-xwire sa sb op on 0 ota_main_wires
+xpath vsp vsn refp refn vcm ibm iba p1 p1b p1 p1b p2 p2b p2 p2b
++ dacp dacpb dacz daczb dacn dacnb cal calb t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
++ drvmp drvmn drvap drvan outmp outmn outap outan resmp resmn resap resan vdd 0 signal_path
 
-* Differential loop: Tian probe (series voltage plus shunt current) at each output, exact under loading.
-vzp yp op dc 0 ac 0
-vzn yn on dc 0 ac 0
-izp 0 yp dc 0 ac 0
-izn 0 yn dc 0 ac 0
+* calibration comparator on its taps, cycle A: CMa on the main outputs, CX on the auxiliary outputs
+vplus plus 0 0
+vaz az_en 0 0
+vstb strobe_en 0 0
+xcal outmp outmn outap outan refp refn vcm ibc p1 p1b p2 p2b p2 p2b plus az_en strobe_en cmp vdd 0 calcomp
 
-* Common-mode loop: it closes inside the cell, so it is found from the output common-mode impedance
+* Main differential loop: Tian probe (series voltage plus shunt current) at each output.
+vzp outmp drvmp dc 0 ac 0
+vzn outmn drvmn dc 0 ac 0
+izp 0 outmp dc 0 ac 0
+izn 0 outmn dc 0 ac 0
+
+* Main common-mode loop: it closes inside the cell, so it is found from the output common-mode impedance
 * with the loop live and with the CMFB gate node held at AC ground (Blackman's formula, T = Zdead/Zcl - 1).
 * The gate's share of the sense-capacitor current is restored from the live run.
-icp 0 yp dc 0 ac 0
-icn 0 yn dc 0 ac 0
-cgz xota.cmg gz 1e-18
+icp 0 outmp dc 0 ac 0
+icn 0 outmn dc 0 ac 0
+cgz xpath.xmain.cmg gz 1e-18
 vgz gz 0 0
 
-* The CMFB holds vcmg - vocm = vbias - vcm by charge. This source gives the operating point that
-* charge, through a 1e9 H choke, so it plays no part above a few hertz.
-bcm ncm 0 v = v(xota.cmbias) + 0.5*(v(op)+v(on)) - v(vcm)
-lcm ncm xota.cmg 1e9
+* Auxiliary differential loop: Middlebrook probe (series voltage, shunt current) at each output.
+vtp outap drvap dc 0 ac 0
+vtn outan drvan dc 0 ac 0 180
+itp 0 outap dc 0 ac 0
+itn 0 outan dc 0 ac 0 180
 
-* feedback network, side a (inp, feedback from outn)
-xcsa sa bsa sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcfa sa bfa sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xs1a bsa vcm p2 p2b vdd 0 switch_tg
-xs2a bsa vcm p1 p1b vdd 0 switch_tg
-xs3a bfa yn p2 p2b vdd 0 switch_tg
-xs4a bfa vcm p1 p1b vdd 0 switch_tg
-xs5a sa vcm p1 p1b vdd 0 switch_tg
-lsa sa vcm 1e9
+* Auxiliary common-mode loop, from driving-point impedances at the outputs and at the CMFB sense node:
+* T = -Z12 Z21 / (Z11 Z22)
+iop 0 drvap dc 0 ac 0
+ion 0 drvan dc 0 ac 0
+icm 0 xpath.xaux.cmctl dc 0 ac 0
 
-* side b (inn, feedback from outp)
-xcsb sb bsb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcfb sb bfb sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xs1b bsb vcm p2 p2b vdd 0 switch_tg
-xs2b bsb vcm p1 p1b vdd 0 switch_tg
-xs3b bfb yp p2 p2b vdd 0 switch_tg
-xs4b bfb vcm p1 p1b vdd 0 switch_tg
-xs5b sb vcm p1 p1b vdd 0 switch_tg
-lsb sb vcm 1e9
+* Replica loops inside the cells: the main amplifier's servo that sets cmbias, and the auxiliary
+* amplifier's half-circuit replica that sets cmref. Each is read from driving-point impedances at two
+* nodes of the loop, T = -Z12 Z21 / (Z11 Z22).
+irsa 0 xpath.xmain.replica dc 0 ac 0
+irsb 0 xpath.cmbias_main dc 0 ac 0
+irca 0 xpath.cmref_aux dc 0 ac 0
+ircb 0 xpath.xaux.tr dc 0 ac 0
 
-* amplify-phase loads per side: adder, coupling, comparator
-xsap yp cap p2 p2b vdd 0 switch_tg
-xcap cap aux sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xsan yn can p2 p2b vdd 0 switch_tg
-xcan can aux sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xscp yp ccp p2 p2b vdd 0 switch_tg wn=4 wp=8
-xccp ccp aux sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xscn yn ccn p2 p2b vdd 0 switch_tg wn=4 wp=8
-xccn ccn aux sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xskp yp ckp p2 p2b vdd 0 switch_tg wn=2 wp=4
-xckp ckp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xskn yn ckn p2 p2b vdd 0 switch_tg wn=2 wp=4
-xckn ckn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-rcap cap aux 1e12
-rcan can aux 1e12
-rccp ccp aux 1e12
-rccn ccn aux 1e12
-rckp ckp 0 1e12
-rckn ckn 0 1e12
-
-* sample-phase output short
-xsh yp yn p1 p1b vdd 0 switch_tg wn=12 wp=24
-
-* auxiliary OTA fixture, references and bias
-* Its nodes carry the prefix a, since both fixtures share one deck.
-vcmsa avcms 0 0.9
-rvcm avcms avcm 50
-vins avins 0 0.9
-rinp avins avinp 100
-rinn avins avinn 100
-vmain amain 0 0.9
-rmainp amain amainp 200
-rmainn amain amainn 200
-iref vdd aib 10u
-
-xaux ainp ainn aoutp aoutn avcm aib p1 p1b p2 p2b vdd 0 ota_aux
-xwirea ainp ainn aoutp aoutn 0 ota_aux_wires
-
-* Middlebrook probe (series voltage, shunt current) in the wire from each output to its feedback switch
-vtp afbp aoutp dc 0 ac 0
-vtn afbn aoutn dc 0 ac 0 180
-itp 0 afbp dc 0 ac 0
-itn 0 afbn dc 0 ac 0 180
-
-* the CM loop closes inside the block, so it is read from driving-point impedances
-* at the outputs and at the CMFB sense node: T = -Z12 Z21 / (Z11 Z22)
-iop 0 aoutp dc 0 ac 0
-ion 0 aoutn dc 0 ac 0
-icm 0 xaux.cmctl dc 0 ac 0
-
-* DC path for the CMFB sense node. The switched capacitors hold no DC state, so
-* the node is tied through 10 Mohm (near the refresh, 1/(f C)) to the level it settles to.
-bcmdc acmdc 0 v = 0.5*(v(aoutp)+v(aoutn)) - v(avcm) + v(xaux.cmref)
-rcmdc acmdc xaux.cmctl 1e7
-
-* DC feedback through 1 Gohm
-rdcvp ainp avcm 1e9
-rdcvn ainn avcm 1e9
-rdcfp ainp abfp 1e9
-rdcfn ainn abfn 1e9
-
-* network at inp: Cs2, Cf2 and Cc of 400 fF each
-xcsp1 ainp absp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcsp2 ainp absp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcsp3 ainp absp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcsp4 ainp absp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsdsp absp avcm p2 p2b vdd 0 switch_tg
-xsisp absp avinp p1 p1b vdd 0 switch_tg
-xcfp1 ainp abfp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcfp2 ainp abfp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcfp3 ainp abfp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcfp4 ainp abfp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsffp abfp afbn p2 p2b vdd 0 switch_tg
-xsifp abfp avinp p1 p1b vdd 0 switch_tg
-xccp1 ainp amainp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xccp2 ainp amainp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xccp3 ainp amainp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xccp4 ainp amainp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsrstp ainp avcm p1 p1b vdd 0 switch_tg
-
-* loads at outp: adder CA to the crossed main output, comparator input
-xsaap aoutp acap p2 p2b vdd 0 switch_tg
-xcap1 acap acmp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcap2 acap acmp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcap3 acap acmp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcap4 acap acmp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcap5 acap acmp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsamp acmp amainn p2 p2b vdd 0 switch_tg
-xsxp aoutp acxp p2 p2b vdd 0 switch_tg
-xcxp acxp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-rcapa acap avcm 1e12
-rcmp acmp avcm 1e12
-rcxp acxp avcm 1e12
-
-* network at inn: Cs2, Cf2 and Cc of 400 fF each
-xcsn1 ainn absn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcsn2 ainn absn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcsn3 ainn absn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcsn4 ainn absn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsdsn absn avcm p2 p2b vdd 0 switch_tg
-xsisn absn avinn p1 p1b vdd 0 switch_tg
-xcfn1 ainn abfn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcfn2 ainn abfn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcfn3 ainn abfn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcfn4 ainn abfn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsffn abfn afbp p2 p2b vdd 0 switch_tg
-xsifn abfn avinn p1 p1b vdd 0 switch_tg
-xccn1 ainn amainn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xccn2 ainn amainn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xccn3 ainn amainn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xccn4 ainn amainn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsrstn ainn avcm p1 p1b vdd 0 switch_tg
-
-* loads at outn: adder CA to the crossed main output, comparator input
-xsaan aoutn acan p2 p2b vdd 0 switch_tg
-xcan1 acan acmn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcan2 acan acmn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcan3 acan acmn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcan4 acan acmn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xcan5 acan acmn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xsamn acmn amainp p2 p2b vdd 0 switch_tg
-xsxn aoutn acxn p2 p2b vdd 0 switch_tg
-xcxn acxn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-rcana acan avcm 1e12
-rcmn acmn avcm 1e12
-rcxn acxn avcm 1e12
-
-* outputs shorted in p1
-xshort aoutp aoutn p1 p1b vdd 0 switch_tg
+* Operating point of the switched-capacitor nodes
+* The CMFB sense nodes hold their level by charge; behavioural sources give the level that the refresh
+* settles to through 1e9 H chokes, which play no part above a few hertz. The virtual grounds, the trim
+* array node and the comparator's summing nodes get vcm the same way.
+bcmm ncmm 0 v = v(xpath.cmbias_main) + 0.5*(v(drvmp)+v(drvmn)) - v(vcm)
+lcmm ncmm xpath.xmain.cmg 1e9
+bcma ncma 0 v = v(xpath.cmref_aux) + 0.5*(v(drvap)+v(drvan)) - v(vcm)
+lcma ncma xpath.xaux.cmctl 1e9
+lgmp xpath.gmp vcm 1e9
+lgmn xpath.gmn vcm 1e9
+lgap xpath.gap vcm 1e9
+lgan xpath.gan vcm 1e9
+ltop xpath.xcc.topp vcm 1e9
+lton xpath.xcc.topn vcm 1e9
+lsp xcal.sp vcm 1e9
+lsn xcal.sn vcm 1e9
+.options rshunt=1e15
 
 .csparam vddv = {vdd}
 
@@ -194,16 +119,17 @@ xshort aoutp aoutn p1 p1b vdd 0 switch_tg
 set noaskquit
 * Plots are referred to by number (ac1 to ac12), so keep the order of the analyses.
 * Each measured name is preset in its plot first, because a failed meas leaves the old value.
-save op on yp yn sa sb xota.cmg vzp#branch vzn#branch vgz#branch
-save aoutp aoutn afbp afbn ainp ainn xaux.cmctl vtp#branch vtn#branch
+save drvmp drvmn outmp outmn xpath.gmp xpath.gmn xpath.xmain.cmg vzp#branch vzn#branch vgz#branch
+save drvap drvan outap outan xpath.gap xpath.gan xpath.xaux.cmctl vtp#branch vtn#branch
+save xpath.xmain.replica xpath.cmbias_main xpath.cmref_aux xpath.xaux.tr
 
 * main differential, voltage injection (ac1)
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
 alter @vzn[acphase] = 180
 ac dec 20 100 10g
-let tv = -(v(op)-v(on))/(v(yp)-v(yn))
-let aol = db((v(op)-v(on))/(v(sa)-v(sb)))
+let tv = -(v(drvmp)-v(drvmn))/(v(outmp)-v(outmn))
+let aol = db((v(drvmp)-v(drvmn))/(v(xpath.gmn)-v(xpath.gmp)))
 let gain_main = 1e9
 meas ac gain_main find aol at=1k
 
@@ -239,11 +165,11 @@ alter @izn[acmag] = 0
 alter @icp[acmag] = 1
 alter @icn[acmag] = 1
 ac dec 20 100 10g
-let vo1 = 0.5*(v(op)+v(on))
-let k = v(xota.cmg)/vo1
+let vo1 = 0.5*(v(drvmp)+v(drvmn))
+let k = v(xpath.xmain.cmg)/vo1
 alter cgz = 1
 ac dec 20 100 10g
-let vo2 = 0.5*(v(op)+v(on))
+let vo2 = 0.5*(v(drvmp)+v(drvmn))
 let ig = i(vgz)
 let tcm = 2*vo2/((2 - ac3.k*ig)*ac3.vo1) - 1
 let tcmdb = db(tcm)
@@ -268,11 +194,11 @@ alter vp1b dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $&vddv
 ac dec 20 100 10g
-let vo1 = 0.5*(v(op)+v(on))
-let k = v(xota.cmg)/vo1
+let vo1 = 0.5*(v(drvmp)+v(drvmn))
+let k = v(xpath.xmain.cmg)/vo1
 alter cgz = 1
 ac dec 20 100 10g
-let vo2 = 0.5*(v(op)+v(on))
+let vo2 = 0.5*(v(drvmp)+v(drvmn))
 let ig = i(vgz)
 let tcm = 2*vo2/((2 - ac5.k*ig)*ac5.vo1) - 1
 let tcmdb = db(tcm)
@@ -307,9 +233,9 @@ alter vp2b dc = 0
 alter @vtp[acmag] = 0.5
 alter @vtn[acmag] = 0.5
 ac dec 20 10k 10g
-let vx = v(afbp) - v(afbn)
-let vy = v(aoutp) - v(aoutn)
-let vi = v(ainp) - v(ainn)
+let vx = v(outap) - v(outan)
+let vy = v(drvap) - v(drvan)
+let vi = v(xpath.gan) - v(xpath.gap)
 let gain = vy / vi
 alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
@@ -343,14 +269,14 @@ alter @itn[acmag] = 0
 alter @iop[acmag] = 1
 alter @ion[acmag] = 1
 ac dec 20 10k 10g
-let z11 = 0.5*(v(aoutp) + v(aoutn))
-let z21 = v(xaux.cmctl)
+let z11 = 0.5*(v(drvap) + v(drvan))
+let z21 = v(xpath.xaux.cmctl)
 alter @iop[acmag] = 0
 alter @ion[acmag] = 0
 alter @icm[acmag] = 1
 ac dec 20 10k 10g
-let z12 = 0.5*(v(aoutp) + v(aoutn))
-let z22 = v(xaux.cmctl)
+let z12 = 0.5*(v(drvap) + v(drvan))
+let z22 = v(xpath.xaux.cmctl)
 let tcm = -z12*ac9.z21 / (ac9.z11*z22)
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
@@ -378,14 +304,14 @@ alter vp2b dc = $&vddv
 alter @iop[acmag] = 1
 alter @ion[acmag] = 1
 ac dec 20 10k 10g
-let z11 = 0.5*(v(aoutp) + v(aoutn))
-let z21 = v(xaux.cmctl)
+let z11 = 0.5*(v(drvap) + v(drvan))
+let z21 = v(xpath.xaux.cmctl)
 alter @iop[acmag] = 0
 alter @ion[acmag] = 0
 alter @icm[acmag] = 1
 ac dec 20 10k 10g
-let z12 = 0.5*(v(aoutp) + v(aoutn))
-let z22 = v(xaux.cmctl)
+let z12 = 0.5*(v(drvap) + v(drvan))
+let z22 = v(xpath.xaux.cmctl)
 let tcm1 = -z12*ac11.z21 / (ac11.z11*z22)
 let tcm1_db = db(tcm1)
 let tcm1_ph = 180/pi*cph(tcm1)
@@ -405,5 +331,128 @@ if $pm_cm_aux_amp > -900 & $pm_cm_aux_p1 > -900
   let pm_cm_aux_deg = 0.5*($pm_cm_aux_amp + $pm_cm_aux_p1 - abs($pm_cm_aux_amp - $pm_cm_aux_p1))
   echo "pm_cm_aux_deg = $&pm_cm_aux_deg"
 end
+* replica loops in the sample phase, then in the amplify phase
+* pm_servo_main, p1 (ac13, ac14)
+alter @irsa[acmag] = 1
+ac dec 20 10k 10g
+let z11 = v(xpath.xmain.replica)
+let z21 = v(xpath.cmbias_main)
+alter @irsa[acmag] = 0
+alter @irsb[acmag] = 1
+ac dec 20 10k 10g
+alter @irsb[acmag] = 0
+let z12 = v(xpath.xmain.replica)
+let z22 = v(xpath.cmbias_main)
+let trep = -z12*ac13.z21 / (ac13.z11*z22)
+let trep_db = db(trep)
+let trep_ph = 180/pi*cph(trep)
+let ugf_rep = -1
+let ph_rep = 1e9
+meas ac ugf_rep when trep_db = 0
+meas ac ph_rep find trep_ph at = ugf_rep
+set pm_servo_main_p1 = -999
+if ugf_rep > 0 & ph_rep < 1e8
+  let pm_rep = 180 + ph_rep
+  let ugf_rep_mhz = ugf_rep / 1e6
+  set pm_servo_main_p1 = "$&pm_rep"
+  echo "pm_servo_main_p1_deg = $&pm_rep"
+  echo "ugf_pm_servo_main_p1_mhz = $&ugf_rep_mhz"
+end
+
+* pm_replica_aux, p1 (ac15, ac16)
+alter @irca[acmag] = 1
+ac dec 20 10k 10g
+let z11 = v(xpath.cmref_aux)
+let z21 = v(xpath.xaux.tr)
+alter @irca[acmag] = 0
+alter @ircb[acmag] = 1
+ac dec 20 10k 10g
+alter @ircb[acmag] = 0
+let z12 = v(xpath.cmref_aux)
+let z22 = v(xpath.xaux.tr)
+let trep = -z12*ac15.z21 / (ac15.z11*z22)
+let trep_db = db(trep)
+let trep_ph = 180/pi*cph(trep)
+let ugf_rep = -1
+let ph_rep = 1e9
+meas ac ugf_rep when trep_db = 0
+meas ac ph_rep find trep_ph at = ugf_rep
+set pm_replica_aux_p1 = -999
+if ugf_rep > 0 & ph_rep < 1e8
+  let pm_rep = 180 + ph_rep
+  let ugf_rep_mhz = ugf_rep / 1e6
+  set pm_replica_aux_p1 = "$&pm_rep"
+  echo "pm_replica_aux_p1_deg = $&pm_rep"
+  echo "ugf_pm_replica_aux_p1_mhz = $&ugf_rep_mhz"
+end
+
+alter vp1 dc = 0
+alter vp1b dc = $&vddv
+alter vp2 dc = $&vddv
+alter vp2b dc = 0
+
+* pm_servo_main, amp (ac17, ac18)
+alter @irsa[acmag] = 1
+ac dec 20 10k 10g
+let z11 = v(xpath.xmain.replica)
+let z21 = v(xpath.cmbias_main)
+alter @irsa[acmag] = 0
+alter @irsb[acmag] = 1
+ac dec 20 10k 10g
+alter @irsb[acmag] = 0
+let z12 = v(xpath.xmain.replica)
+let z22 = v(xpath.cmbias_main)
+let trep = -z12*ac17.z21 / (ac17.z11*z22)
+let trep_db = db(trep)
+let trep_ph = 180/pi*cph(trep)
+let ugf_rep = -1
+let ph_rep = 1e9
+meas ac ugf_rep when trep_db = 0
+meas ac ph_rep find trep_ph at = ugf_rep
+set pm_servo_main_amp = -999
+if ugf_rep > 0 & ph_rep < 1e8
+  let pm_rep = 180 + ph_rep
+  let ugf_rep_mhz = ugf_rep / 1e6
+  set pm_servo_main_amp = "$&pm_rep"
+  echo "pm_servo_main_amp_deg = $&pm_rep"
+  echo "ugf_pm_servo_main_amp_mhz = $&ugf_rep_mhz"
+end
+
+* pm_replica_aux, amp (ac19, ac20)
+alter @irca[acmag] = 1
+ac dec 20 10k 10g
+let z11 = v(xpath.cmref_aux)
+let z21 = v(xpath.xaux.tr)
+alter @irca[acmag] = 0
+alter @ircb[acmag] = 1
+ac dec 20 10k 10g
+alter @ircb[acmag] = 0
+let z12 = v(xpath.cmref_aux)
+let z22 = v(xpath.xaux.tr)
+let trep = -z12*ac19.z21 / (ac19.z11*z22)
+let trep_db = db(trep)
+let trep_ph = 180/pi*cph(trep)
+let ugf_rep = -1
+let ph_rep = 1e9
+meas ac ugf_rep when trep_db = 0
+meas ac ph_rep find trep_ph at = ugf_rep
+set pm_replica_aux_amp = -999
+if ugf_rep > 0 & ph_rep < 1e8
+  let pm_rep = 180 + ph_rep
+  let ugf_rep_mhz = ugf_rep / 1e6
+  set pm_replica_aux_amp = "$&pm_rep"
+  echo "pm_replica_aux_amp_deg = $&pm_rep"
+  echo "ugf_pm_replica_aux_amp_mhz = $&ugf_rep_mhz"
+end
+if $pm_servo_main_p1 > -900 & $pm_servo_main_amp > -900
+  let lower = 0.5*($pm_servo_main_p1 + $pm_servo_main_amp - abs($pm_servo_main_p1 - $pm_servo_main_amp))
+  echo "pm_servo_main_deg = $&lower"
+end
+if $pm_replica_aux_p1 > -900 & $pm_replica_aux_amp > -900
+  let lower = 0.5*($pm_replica_aux_p1 + $pm_replica_aux_amp - abs($pm_replica_aux_p1 - $pm_replica_aux_amp))
+  echo "pm_replica_aux_deg = $&lower"
+end
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

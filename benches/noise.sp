@@ -1,113 +1,99 @@
 input-referred noise of the stage, amplify-phase .noise plus sampled kT/C (an estimate)
+.include $ROOT/ip/signal_path.sp
+.include $ROOT/ip/calcomp.sp
+.include $ROOT/ip/ota_main.sp
+.include $ROOT/ip/ota_aux.sp
+.include $ROOT/ip/switch_tg.sp
+.include $ROOT/ip/trim_coupling.sp
+.include $ROOT/ip/route_main.sp
+.include $ROOT/ip/route_aux.sp
+.include $ROOT/ip/calcomp_preamp.sp
+.include $ROOT/ip/strongarm.sp
+.include $ROOT/ip/gate_inv.sp
+.include $ROOT/ip/gate_nand2.sp
+.include $ROOT/ip/gate_nor2.sp
 
 * supplies, bias and references
 vsup vdd 0 {vdd}
 iibm vdd ibm 10u
 iiba vdd iba 10u
-vcms vcm 0 0.9
+iibc vdd ibc 10u
+* Both references sit at vcm and carry the test signal, so d = +1 puts the outputs at mid-scale and the
+* reference difference reaches the residue with a gain of -1.
+vrp refp 0 dc 0.9 ac 0.5
+vrn refn 0 dc 0.9 ac 0.5 180
+vcms vcms 0 0.9
+rcms vcms vcm 50
+vsps vsp 0 0.9
+vsns vsn 0 0.9
 
-* phases held at DC, amplify phase (p1e and p2e share the p1 and p2 sources)
+* phases held at DC, amplify phase first
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
+vp1e p1e 0 0
+vp1eb p1eb 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
+vp2e p2e 0 {vdd}
+vp2eb p2eb 0 0
 
-* DAC level for d = 0, with a differential source that serves as the noise input
-vdac dac 0 dc 0 ac 1
-edacp dacp vcm dac 0 0.5
-edacn dacn vcm dac 0 -0.5
-vins vin 0 0.9
+* conversion at d = +1, trim code 16
+vdz dacz 0 0
+vdzb daczb 0 {vdd}
+vdp dacp 0 {vdd}
+vdpb dacpb 0 0
+vdn dacn 0 0
+vdnb dacnb 0 {vdd}
+vcal cal 0 0
+vcalb calb 0 {vdd}
+vt4 t4 0 {vdd}
+vt4b t4b 0 0
+vt3 t3 0 0
+vt3b t3b 0 {vdd}
+vt2 t2 0 0
+vt2b t2b 0 {vdd}
+vt1 t1 0 0
+vt1b t1b 0 {vdd}
+vt0 t0 0 0
+vt0b t0b 0 {vdd}
 
-* main network, p side
-xcs1p bs1p gmp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcf1p bf1p gmp sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xss1p vin bs1p p1 p1b vdd 0 switch_tg
-xsd1pz dacp bs1p p2 p2b vdd 0 switch_tg
-xsf1ps vin bf1p p1 p1b vdd 0 switch_tg
-xsf1pa outmp bf1p p2 p2b vdd 0 switch_tg
-xst1p gmp vcm p1 p1b vdd 0 switch_tg
+xpath vsp vsn refp refn vcm ibm iba p1 p1b p1e p1eb p2 p2b p2e p2eb
++ dacp dacpb dacz daczb dacn dacnb cal calb t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
++ outmp outmn outap outan outmp outmn outap outan resmp resmn resap resan vdd 0 signal_path
 
-* main network, n side
-xcs1n bs1n gmn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcf1n bf1n gmn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xss1n vin bs1n p1 p1b vdd 0 switch_tg
-xsd1nz dacn bs1n p2 p2b vdd 0 switch_tg
-xsf1ns vin bf1n p1 p1b vdd 0 switch_tg
-xsf1na outmn bf1n p2 p2b vdd 0 switch_tg
-xst1n gmn vcm p1 p1b vdd 0 switch_tg
+* calibration comparator on its taps, cycle A: CMa on the main outputs, CX on the auxiliary outputs
+vplus plus 0 0
+vaz az_en 0 0
+vstb strobe_en 0 0
+xcal outmp outmn outap outan refp refn vcm ibc p1 p1b p2 p2b p2e p2eb plus az_en strobe_en cmp vdd 0 calcomp
 
-* main amplifier
-xmain gmn gmp outmp outmn vcm ibm p1 p1b p2 p2b vdd 0 ota_main
-xmainw gmn gmp outmp outmn 0 ota_main_wires
-xshm outmp outmn p1 p1b vdd 0 switch_tg
-
-* auxiliary network, p side
-xcs2p0 bs2p gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcs2p1 bs2p gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcf2p0 bf2p gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcf2p1 bf2p gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xss2p vin bs2p p1 p1b vdd 0 switch_tg wn=16 wp=32
-xsd2pz dacp bs2p p2 p2b vdd 0 switch_tg wn=16 wp=32
-xsf2ps vin bf2p p1 p1b vdd 0 switch_tg wn=16 wp=32
-xsf2pa outap bf2p p2 p2b vdd 0 switch_tg wn=16 wp=32
-xst2p gap vcm p1 p1b vdd 0 switch_tg
-xccp0 outmp gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xccp1 outmp gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-* auxiliary network, n side
-xcs2n0 bs2n gan sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcs2n1 bs2n gan sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcf2n0 bf2n gan sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xcf2n1 bf2n gan sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xss2n vin bs2n p1 p1b vdd 0 switch_tg wn=16 wp=32
-xsd2nz dacn bs2n p2 p2b vdd 0 switch_tg wn=16 wp=32
-xsf2ns vin bf2n p1 p1b vdd 0 switch_tg wn=16 wp=32
-xsf2na outan bf2n p2 p2b vdd 0 switch_tg wn=16 wp=32
-xst2n gan vcm p1 p1b vdd 0 switch_tg
-xccn0 outmn gan sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xccn1 outmn gan sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-
-* auxiliary amplifier, behind zero-volt probes that give its input capacitance
-vcpp gapi gap dc 0 ac 0
-vcpn gani gan dc 0 ac 0 180
-xaux gani gapi outap outan vcm iba p1 p1b p2 p2b vdd 0 ota_aux
-xauxw gani gapi outap outan 0 ota_aux_wires
-xsha outap outan p1 p1b vdd 0 switch_tg
-
-* adder, both sides closed
-xca1 resap resmn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xca2 resan resmp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-xsam1 outmn resmn p2 p2b vdd 0 switch_tg wn=16 wp=32
-xsaa1 outap resap p2 p2b vdd 0 switch_tg wn=16 wp=32
-xsam2 outmp resmp p2 p2b vdd 0 switch_tg wn=16 wp=32
-xsaa2 outan resan p2 p2b vdd 0 switch_tg wn=16 wp=32
-
-* calibration comparator input, 100 fF per output
-xkmp outmp 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xkmn outmn 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xkap outap 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xkan outan 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-
-* DC paths, noiseless
-* The virtual grounds see only capacitors and gates, so 1e9 H chokes give them vcm at DC.
-lgmp gmp vcm 1e9
-lgmn gmn vcm 1e9
-lgap gap vcm 1e9
-lgan gan vcm 1e9
-
-* The CMFB sense nodes hold their level by charge. Behavioural sources give the operating point
-* that charge through 1e9 H chokes, which play no part in the noise band.
-bcmm ncmm 0 v = v(xmain.cmbias) + 0.5*(v(outmp)+v(outmn)) - v(vcm)
-lcmm ncmm xmain.cmg 1e9
-bcma ncma 0 v = v(xaux.cmref) + 0.5*(v(outap)+v(outan)) - v(vcm)
-lcma ncma xaux.cmctl 1e9
-
-* residue probe, the sum of the two differential outputs
-eresm resm 0 outmp outmn 1
-eres res resm outap outan 1
-
-* temperature in kelvin for the kT/C terms
+* Residue probe across the two CA, which hold what the next stage gets when the auxiliary side opens.
+* Its integrated noise includes the adder switches' own kT/C, so that term is not added again.
+eresa resa 0 resap resmn 1
+eresb resb 0 resan resmp 1
+eres res 0 resa resb 1
+* temperature in kelvin for the kT/C term
 btk tk 0 v = temper + 273.15
+igap 0 xpath.gap dc 0 ac 0
+igan 0 xpath.gan dc 0 ac 0 180
+
+* Operating point of the switched-capacitor nodes
+* The CMFB sense nodes hold their level by charge; behavioural sources give the level that the refresh
+* settles to through 1e9 H chokes, which play no part above a few hertz. The virtual grounds, the trim
+* array node and the comparator's summing nodes get vcm the same way.
+bcmm ncmm 0 v = v(xpath.cmbias_main) + 0.5*(v(outmp)+v(outmn)) - v(vcm)
+lcmm ncmm xpath.xmain.cmg 1e9
+bcma ncma 0 v = v(xpath.cmref_aux) + 0.5*(v(outap)+v(outan)) - v(vcm)
+lcma ncma xpath.xaux.cmctl 1e9
+lgmp xpath.gmp vcm 1e9
+lgmn xpath.gmn vcm 1e9
+lgap xpath.gap vcm 1e9
+lgan xpath.gan vcm 1e9
+ltop xpath.xcc.topp vcm 1e9
+lton xpath.xcc.topn vcm 1e9
+lsp xcal.sp vcm 1e9
+lsn xcal.sn vcm 1e9
+.options rshunt=1e15
 
 .csparam vddv = {vdd}
 
@@ -117,62 +103,63 @@ op
 let tk = v(tk)
 set tkval = "$&tk"
 
-* signal path check, DAC step to residue (expect 1)
+* signal path check, reference step to residue (expect 1)
 ac lin 1 1k 1k
 let dac_gain = mag(v(res))
 echo "dac_gain = $&dac_gain"
 
-* ngspice has no periodic noise analysis, so the OTA share is the amplify-phase .noise,
-* integrated at the outputs and divided by the stage gain of 2. This is an estimate.
-noise v(res) vdac dec 20 1k 10g 1
+* ngspice has no periodic noise analysis, so the amplify-phase share is the .noise across CA,
+* integrated and divided by the stage gain of 2. This is an estimate.
+noise v(res) vrp dec 20 1k 10g 1
 setplot noise2
-let ota = onoise_total/2
-set otaval = "$&ota"
+let amplify = onoise_total/2
+set amplifyval = "$&amplify"
 
 * every poly resistor must show thermal noise, since a silent model would hide it
 set polyres = ( xr1.rbody xr1.rhead xr2.rbody xr2.rhead xrzp.rbody xrzp.rhead xrzn.rbody xrzn.rhead )
 let silent = 0
 foreach res $polyres
   let rn = 0
-  let rn = onoise_total_r.xmain.{$res}_thermal
+  let rn = onoise_total_r.xpath.xmain.{$res}_thermal
   let silent = silent + (rn <= 0)
 end
 echo "poly_res_silent = $&silent"
 set silentval = "$&silent"
 
-* aux input capacitance in the sample phase, where the top plates are sampled
+* capacitance on each auxiliary top plate at the fall of p1e, with the bottom plates still on the input
 alter vp1 dc = $&vddv
 alter vp1b dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $&vddv
-alter @vdac[acmag] = 0
-alter @vcpp[acmag] = 0.5
-alter @vcpn[acmag] = 0.5
+alter vp2e dc = 0
+alter vp2eb dc = $&vddv
+alter @vrp[acmag] = 0
+alter @vrn[acmag] = 0
+alter @igap[acmag] = 0.5
+alter @igan[acmag] = 0.5
 ac lin 1 1meg 1meg
-let cp = -imag(i(vcpp)/v(gapi))/(2*pi*1e6)
+let ctop = -0.5/(2*pi*1e6*imag(v(xpath.gap)))
 
-* sampled kT/C referred to the input: aux top plates at the fall of p1e, adder at the fall of p2e
+* sampled kT/C of the auxiliary top plates at the fall of p1e, referred to the input
 * The auxiliary loop cancels the main network's sampled charge to first order, so we leave it out.
-let cs2 = @c.xcs2p0.c1[capacitance] + @c.xcs2p1.c1[capacitance]
-let cf2 = @c.xcf2p0.c1[capacitance] + @c.xcf2p1.c1[capacitance]
-let cc = @c.xccp0.c1[capacitance] + @c.xccp1.c1[capacitance]
-let ca = @c.xca1.c1[capacitance]
+* Cc's main-side plates sit on vcm through p1, so the main output's sample-phase noise is not held
+* on Cc; Cc's own sampled charge is in ctop.
+let cf2 = @c.xpath.xcf2p0.c1[capacitance] + @c.xpath.xcf2p1.c1[capacitance]
 let kt = boltz*$tkval
-let ktc_aux = sqrt(kt*(cs2 + cf2 + cc + cp)/(2*cf2^2))
-let ktc_adder = sqrt(2*kt/ca)/2
-let input = sqrt($otaval^2 + ktc_aux^2 + ktc_adder^2)
+let ktc_aux = sqrt(kt*ctop/(2*cf2^2))
+let input = sqrt($amplifyval^2 + ktc_aux^2)
 
-let cp_ff = cp*1e15
-let ota_uv = $otaval*1e6
+let ctop_ff = ctop*1e15
+let amplify_uv = $amplifyval*1e6
 let ktc_aux_uv = ktc_aux*1e6
-let ktc_adder_uv = ktc_adder*1e6
 let input_uv = input*1e6
-echo "cp_ff = $&cp_ff"
-echo "ota_uv = $&ota_uv"
+echo "ctop_ff = $&ctop_ff"
+echo "amplify_uv = $&amplify_uv"
 echo "ktc_aux_uv = $&ktc_aux_uv"
-echo "ktc_adder_uv = $&ktc_adder_uv"
 if input_uv > 0 & $silentval < 0.5
   echo "input_uv = $&input_uv"
 end
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

@@ -1,5 +1,6 @@
 psrr: 20 mV of 1 MHz ripple on vdd and vdd_logic, tone of the sampled residue
 .include $ROOT/ip/residue_stage.sp
+.include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/subadc.sp
 .include $ROOT/ip/calcomp.sp
 .include $ROOT/benches/stage_fixture.inc
@@ -26,5 +27,7 @@ set wr_vecnames
 option numdgt=9
 tran 1n 2.22u
 wrdata psrr.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

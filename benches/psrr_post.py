@@ -17,11 +17,16 @@ STOP = 2.2e-6
 
 
 def tone_amplitude(times, values):
-    """Least-squares amplitude of the ripple tone, with the offset removed."""
+    """Least-squares amplitude of the ripple tone, with the offset and a linear drift removed.
+
+    The common-mode loops are still settling when the ripple starts, and without the drift term
+    their slow tail leaks into the tone.
+    """
     if len(times) < 10:
         raise stage_post.MeasurementError(f"only {len(times)} samples for the tone fit")
-    phase = 2 * math.pi * TONE * np.asarray(times)
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    times = np.asarray(times)
+    phase = 2 * math.pi * TONE * times
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase), times - times.mean()])
     coefficients, *_ = np.linalg.lstsq(basis, np.asarray(values), rcond=None)
     return math.hypot(coefficients[0], coefficients[1])
 

@@ -1,5 +1,6 @@
 settling: full-scale steps from the opposite residue, 45 ns amplify phase against a long one
 .include $ROOT/ip/residue_stage.sp
+.include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/subadc.sp
 .include $ROOT/ip/calcomp.sp
 .param thigh=50n tlow=50n period={thigh+tlow}
@@ -49,5 +50,7 @@ alterparam tlow = 400n
 reset
 tran 2n 9u
 wrdata settle_long.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

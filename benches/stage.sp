@@ -1,5 +1,6 @@
 residue stage: power-up, calibration with cal_ctrl, span and staircase
 .include $ROOT/ip/residue_stage.sp
+.include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/subadc.sp
 .include $ROOT/ip/calcomp.sp
 .param vcm_level=0.9 vref_half=0.4
@@ -54,5 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata stage.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(done) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(inp_s) v(inn_s) i(vdd)
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

@@ -11,6 +11,9 @@ LSB = FULL_SCALE / 1024
 VCM = 0.9
 CM_WINDOW = 0.020
 RAMP_END = 200e-9
+LIVE_LEAD = 0.3e-9
+FIT_START = 1.0e-6
+MIN_AUX_SPREAD = 2e-3
 
 
 class MeasurementError(Exception):
@@ -53,7 +56,11 @@ def at(time, values, when):
 
 
 def conversions(data, logic_high):
-    """One entry for each clock edge at which a residue is frozen: sample time, residue, input, code."""
+    """One entry for each clock edge at which a residue is frozen.
+
+    The residue is read across CA between the falls of p2e and p2. The live sum of the two outputs and
+    both common modes are read just before p2e falls, clear of the adder switches' kick.
+    """
     time = column(data, "time")
     clock_edges = crossings(time, column(data, "v(clk)"), logic_high / 2, True)
     p2e_falls = crossings(time, column(data, "v(xdut.p2e)"), logic_high / 2, False)
@@ -61,6 +68,8 @@ def conversions(data, logic_high):
     residue = ((column(data, "v(resap)") - column(data, "v(resmn)"))
                - (column(data, "v(resan)") - column(data, "v(resmp)")))
     vin = column(data, "v(inp_s)") - column(data, "v(inn_s)")
+    main = column(data, "v(xdut.outmp)") - column(data, "v(xdut.outmn)")
+    aux = column(data, "v(xdut.outap)") - column(data, "v(xdut.outan)")
     result = []
     for edge in clock_edges:
         early = p2e_falls[(p2e_falls > edge) & (p2e_falls < edge + 5e-9)]
@@ -68,6 +77,7 @@ def conversions(data, logic_high):
         if early.size == 0 or late.size == 0 or late[0] <= early[0]:
             continue
         sample = 0.5 * (early[0] + late[0])
+        before = early[0] - LIVE_LEAD
         high = at(time, column(data, "v(dhi)"), edge - 5e-9) > logic_high / 2
         low = at(time, column(data, "v(dlo)"), edge - 5e-9) > logic_high / 2
         code = 1 if (high and low) else (-1 if not (high or low) else 0)
@@ -77,8 +87,10 @@ def conversions(data, logic_high):
             "residue": at(time, residue, sample),
             "vin": at(time, vin, edge - 55e-9),
             "code": code,
-            "cm_main": at(time, 0.5 * (column(data, "v(xdut.outmp)") + column(data, "v(xdut.outmn)")), sample),
-            "cm_aux": at(time, 0.5 * (column(data, "v(xdut.outap)") + column(data, "v(xdut.outan)")), sample),
+            "live": at(time, main + aux, before),
+            "aux": at(time, aux, before),
+            "cm_main": at(time, 0.5 * (column(data, "v(xdut.outmp)") + column(data, "v(xdut.outmn)")), before),
+            "cm_aux": at(time, 0.5 * (column(data, "v(xdut.outap)") + column(data, "v(xdut.outan)")), before),
             "vref": at(time, column(data, "v(refp)") - column(data, "v(refn)"), sample),
         })
     return clock_edges, result
@@ -141,6 +153,21 @@ def staircase_figures(converted, after):
     }, steps
 
 
+def adder_figures(converted, after):
+    """Adder factor k and hold step: CA holds live + k vm2 + step, fitted over the conversions after start-up.
+
+    The search runs codes far from the final one, so vm2 spreads over several millivolts there.
+    """
+    points = [c for c in converted if c["edge"] > after]
+    aux = np.array([c["aux"] for c in points])
+    if len(points) < 4 or np.ptp(aux) < MIN_AUX_SPREAD:
+        raise MeasurementError(f"{len(points)} conversions with {np.ptp(aux) * 1e3 if len(points) else 0:.3g} mV "
+                               "of auxiliary output spread, too little to fit the adder factor")
+    held_minus_live = np.array([c["residue"] - c["live"] for c in points])
+    slope, step = np.polyfit(aux, held_minus_live, 1)
+    return {"adder_k": slope, "hold_step_mv": step * 1e3}
+
+
 def power_mw(data, start, stop, supply):
     time = column(data, "time")
     current = -column(data, "i(vdd)")
@@ -165,6 +192,7 @@ def figures(data, supply, logic_high):
     result.update(staircase)
     result["power_mw"] = power_mw(data, steps[0]["edge"] - 100e-9, steps[-1]["edge"], supply)
     result["trim_code"] = trim_code(data, logic_high)
+    result.update(adder_figures(converted, FIT_START))
     return result
 
 

@@ -122,5 +122,7 @@ echo "subadc_errors = $&errors"
 echo "subadc_delay_ns = $&delay_ns"
 echo "subadc_idle_ua = $idle_text"
 echo "subadc_ladder_ua = $ladder_text"
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

@@ -19,5 +19,7 @@ foreach level 0.45 0.6 0.75 0.9 1.05 1.2 1.35
   end
 end
 echo "ron_max_ohm = $&worst"
+* CPU time of the analyses, for the README
+rusage time
 .endc
 .end

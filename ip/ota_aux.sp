@@ -1,4 +1,4 @@
-.subckt ota_aux inp inn outp outn vcm ib p1 p1b p2 p2b vdd vss
+.subckt ota_aux inp inn outp outn vcm ib p1 p1b p2 p2b cmref cmref_gate vdd vss
 
 * input pair
 xm1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ lvt leaves the tail 0.25 V at 0.9 V input, 6 um fingers
@@ -36,12 +36,15 @@ xb10 pb vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.7 ad=0.232 as=0.232 p
 * its original to match narrow-width effects, and the scale is not smaller because the corner
 * models shift the threshold of narrow devices further. The replica output sits near 0.75 V
 * instead of 0.9 V, which the cascodes absorb. It matches the amplifier within 3 mV at every corner.
+* xr10's gate has its own pin, cmref_gate. The stage joins it to cmref, and the replica bench opens the
+* replica loop there with its probe.
 xr7 yr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ xm7 at 1/5, about 44 uA
 xr5 cmref vbpc yr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ xm5 at 1/5
 xr3 cmref vbnc xr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ xm3 at 1/5
 xr1 xr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ xm1 at 1/5
 xr9 tr ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of xm9 at 1/5
-xr10 tr cmref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xm10 at 1/5
+xr10 tr cmref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xm10 at 1/5
+xcrf cmref vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, holds the loop back in p1 when the refresh caps are off
 
 * CM sense
 xc1 cmctl outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, small p1 load

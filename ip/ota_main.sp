@@ -1,4 +1,4 @@
-.subckt ota_main inp inn outp outn vcm ib p1 p1b p2 p2b vdd vss
+.subckt ota_main inp inn outp outn vcm ib p1 p1b p2 p2b cmbias cmbias_gate vdd vss
 
 * bias
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, low overdrive
@@ -61,9 +61,11 @@ xsf fp fn p1 p1b vdd vss switch_tg wn=4 wp=8 $ clears the Miller charge within p
 * common mode off by the sink-to-load current mismatch, which moves with corner and supply.
 xr5 replica cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ xm5 / 10, gate at the first-stage common mode
 xr7 replica ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ xm7 / 10
-xr9 replica cmbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ xm9 / 10
+xr9 replica cmbias_gate vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ xm9 / 10
 
 * replica servo, holds the replica output at vcm
+* xr9's gate has its own pin, cmbias_gate. The stage joins it to cmbias, and the replica bench opens the
+* servo loop there with its probe.
 xa1 ampd replica amptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa2 cmbias vcm amptail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa3 ampd ampd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -54,3 +54,11 @@ def test_psrr_of_known_tone():
 def test_psrr_too_few_samples_fails():
     with pytest.raises(settling_post.stage_post.MeasurementError):
         psrr_post.psrr_db([{"sample": 1.5e-6, "residue": 0.0}])
+
+
+def test_psrr_drift_does_not_leak_into_the_tone():
+    # 1 mV of tone on a 2 mV drift over the window still reads as the tone alone
+    samples = [{"sample": 1.2e-6 + k * 1e-7,
+                "residue": -0.2 + 2e-3 * k / 10 + 1e-3 * math.sin(2 * math.pi * 1e6 * k * 1e-7 + 0.3)}
+               for k in range(10)]
+    assert psrr_post.psrr_db(samples) == pytest.approx(32.04, abs=0.01)

@@ -22,7 +22,7 @@ def ideal_code(vin):
 
 
 def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 0.05, -0.05), settle_clock=5,
-              done_clock=20, current=1e-3, bad_level=None, bad_error=0.0):
+              done_clock=20, current=1e-3, bad_level=None, bad_error=0.0, adder_k=0.0, hold_step=0.0):
     """A stage that freezes gain * ideal residue at each p2e fall, with the bench's clocking."""
     clocks = 22 + len(levels) + 2
     step = 0.5e-9
@@ -33,7 +33,9 @@ def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 
     p2 = np.where((phase >= 52e-9) | (phase < 1.5e-9), HIGH, 0.0)
     edge_index = np.floor((time - 10e-9) / PERIOD).astype(int)
     vin = np.zeros_like(time)
-    residue = np.zeros_like(time)
+    residue = np.full_like(time, hold_step)
+    live_main = np.zeros_like(time)
+    live_aux = np.zeros_like(time)
     dhi = np.zeros_like(time)
     dlo = np.zeros_like(time)
     first = 22
@@ -48,16 +50,22 @@ def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 
         value = gain * (2 * level - code * 0.8)
         if bad_level is not None and level == bad_level:
             value += bad_error
+        # the main output carries 99 % of the residue and the auxiliary output the rest
+        amplify = (edge_index == clock) & (phase >= 50e-9) | (edge_index == clock + 1) & (phase < 2e-9)
+        live_main[amplify] = 0.99 * value
+        live_aux[amplify] = 0.01 * value
         frozen = (edge_index == clock + 1) & (phase < 2e-9)
-        residue[frozen] = value
-    cm_main = np.where(edge_index >= settle_clock, 0.9, 0.7)
+        residue[frozen] = value + adder_k * 0.01 * value + hold_step
+    # settles 10 ns before the clock edge, clear of the sample grid
+    cm_main = np.where(time >= 10e-9 + settle_clock * PERIOD - 10e-9, 0.9, 0.7)
     done = np.where(time > 10e-9 + done_clock * PERIOD + 0.5e-9, HIGH, 0.0)
     rst_n = np.where(time > 1030e-9, HIGH, 0.0)
     columns = {
         "time": time, "v(clk)": clk, "v(xdut.p2e)": p2e, "v(xdut.p2)": p2,
         "v(resap)": 0.9 + residue / 4, "v(resmn)": 0.9 - residue / 4,
         "v(resan)": 0.9 - residue / 4, "v(resmp)": 0.9 + residue / 4,
-        "v(xdut.outmp)": cm_main, "v(xdut.outmn)": cm_main, "v(xdut.outap)": cm_main, "v(xdut.outan)": cm_main,
+        "v(xdut.outmp)": cm_main + live_main / 2, "v(xdut.outmn)": cm_main - live_main / 2,
+        "v(xdut.outap)": cm_main + live_aux / 2, "v(xdut.outan)": cm_main - live_aux / 2,
         "v(refp)": np.full_like(time, 1.3), "v(refn)": np.full_like(time, 0.5),
         "v(dhi)": dhi, "v(dlo)": dlo, "v(done)": done, "v(rst_n)": rst_n,
         "v(trim0)": np.full_like(time, HIGH), "v(trim1)": np.zeros_like(time), "v(trim2)": np.zeros_like(time),
@@ -141,3 +149,18 @@ def test_unsettled_common_mode_counts_past_the_run():
     edges = stage_post.crossings(columns["time"], columns["v(clk)"], HIGH / 2, True)
     assert result["startup_clocks"] == int((edges > stage_post.RAMP_END).sum()) + 1
     assert result["startup_clocks"] > 16
+
+
+def test_adder_factor_and_hold_step():
+    result = stage_post.figures(waveforms(adder_k=0.08, hold_step=-0.5e-3), 1.8, HIGH)
+    assert result["adder_k"] == pytest.approx(0.08, rel=1e-3)
+    assert result["hold_step_mv"] == pytest.approx(-0.5, rel=1e-3)
+    flipped = stage_post.figures(waveforms(adder_k=-0.08), 1.8, HIGH)
+    assert flipped["adder_k"] == pytest.approx(-0.08, rel=1e-3)
+
+
+def test_adder_factor_needs_auxiliary_spread():
+    columns = waveforms()
+    columns["v(xdut.outap)"] = columns["v(xdut.outan)"].copy()
+    with pytest.raises(stage_post.MeasurementError):
+        stage_post.figures(columns, 1.8, HIGH)

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Adds up the analysis CPU time that each ngspice run of a sign-off run reports, bench by bench.
+
+usage: bench_cpu.py SPEC_FOLDER [SPEC_FOLDER ...]
+
+Every deck ends with `rusage time`, which prints "Total analysis time (seconds) = N" into its run.log.
+The time spent reading the netlist is not in that figure.
+"""
+
+import pathlib
+import re
+import sys
+
+LINE = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
+
+
+class CpuError(Exception):
+    pass
+
+
+def run_seconds(log):
+    """The last analysis time that a run log reports."""
+    found = None
+    for line in log.read_text(errors="replace").splitlines():
+        match = LINE.match(line.strip())
+        if match:
+            try:
+                found = float(match.group(1))
+            except ValueError as error:
+                raise CpuError(f"{log}: unparsed time {match.group(1)!r}") from error
+    if found is None:
+        raise CpuError(f"{log} reports no analysis time")
+    return found
+
+
+def bench_seconds(folder):
+    """{bench: (runs, seconds)} for one sign-off spec folder (SPEC/BENCH/RUN/run.log)."""
+    folder = pathlib.Path(folder)
+    logs = sorted(folder.glob("*/*/run.log"))
+    if not logs:
+        raise CpuError(f"{folder} holds no run logs")
+    result = {}
+    for log in logs:
+        bench = log.parent.parent.name
+        runs, seconds = result.get(bench, (0, 0.0))
+        result[bench] = (runs + 1, seconds + run_seconds(log))
+    return result
+
+
+def table(results):
+    lines = ["| Bench | Runs | Analysis CPU (min) |", "|---|---|---|"]
+    total = 0.0
+    for bench, (runs, seconds) in sorted(results.items(), key=lambda item: -item[1][1]):
+        lines.append(f"| {bench} | {runs} | {seconds / 60:.1f} |")
+        total += seconds
+    lines.append(f"| all | {sum(runs for runs, _ in results.values())} | {total / 60:.1f} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit(__doc__)
+    results = {}
+    try:
+        for folder in sys.argv[1:]:
+            for bench, value in bench_seconds(folder).items():
+                key = f"{pathlib.Path(folder).parent.name}/{bench}"
+                results[key] = value
+    except CpuError as error:
+        sys.exit(f"bench_cpu: {error}")
+    print(table(results))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("bench_cpu", ROOT / "scripts" / "bench_cpu.py")
+bench_cpu = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench_cpu)
+
+
+def write_run(folder, bench, run, text):
+    path = folder / bench / run
+    path.mkdir(parents=True)
+    (path / "run.log").write_text(text)
+
+
+def test_seconds_add_up_per_bench(tmp_path):
+    write_run(tmp_path, "stage", "tt", "row\nTotal analysis time (seconds) = 600.5\n")
+    write_run(tmp_path, "stage", "ss_cold", "Total analysis time (seconds) = 120\n")
+    write_run(tmp_path, "loops", "tt", "Total analysis time (seconds) = 12.25 \n")
+    result = bench_cpu.bench_seconds(tmp_path)
+    assert result["stage"] == (2, pytest.approx(720.5))
+    assert result["loops"] == (1, pytest.approx(12.25))
+
+
+def test_largest_bench_first_in_either_order(tmp_path):
+    first = bench_cpu.table({"a": (1, 60.0), "b": (1, 600.0)}).splitlines()
+    second = bench_cpu.table({"b": (1, 600.0), "a": (1, 60.0)}).splitlines()
+    assert first == second
+    assert first[2].startswith("| b | 1 | 10.0")
+    assert first[-1] == "| all | 2 | 11.0 |"
+
+
+def test_last_report_of_a_run_counts(tmp_path):
+    write_run(tmp_path, "calcomp", "tt", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 30\n")
+    assert bench_cpu.bench_seconds(tmp_path)["calcomp"] == (1, pytest.approx(30.0))
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(bench_cpu.CpuError):
+        bench_cpu.bench_seconds(tmp_path)
+    write_run(tmp_path, "noise", "tt", "Total analysis time (seconds) = \n")
+    with pytest.raises(bench_cpu.CpuError):
+        bench_cpu.bench_seconds(tmp_path)
