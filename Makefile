@@ -50,7 +50,7 @@ signoff: all
 # block benches at the crossed corners, outside CI; the table goes into doc/crossed_corners.rst
 crossed:
 	@mkdir -p build/crossed
-	@commit=$$(git rev-parse --short HEAD); changed=$$(git status --short ip/ | grep -q . && echo --ip-changed); \
+	@commit=$$(git rev-parse --short HEAD); changed=$$(git status --short ip/ benches/ | grep -q . && echo --local-changes); \
 	/usr/bin/time -o build/crossed/cpu.txt -f "%U %S" $(SIGNOFF) run corners/crossed.toml -j 2; status=$$?; \
 	seconds=$$(tail -n 1 build/crossed/cpu.txt | awk '{print $$1 + $$2}'); \
 	$(PYTHON) scripts/crossed_table.py build/signoff/crossed/spec/values.csv corners/crossed.toml \

@@ -45,45 +45,41 @@ xdut mp mn ap an refp refn vcm ib p1 p1b p2 p2b p2e p2eb plus az_en strobe_en cm
 
 .control
 save cmp i(vdd)
-let lo = -5e-3
-let hi = 5e-3
 
-* sign at plus and minus 3 mV, supply current in the quiet half of a clock
-alterparam x = 3e-3
-reset
-tran 50p 400n
-meas tran cmp_up find v(cmp) at=390n
-meas tran idd avg i(vdd) from=160n to=195n
-let idd_ua = -idd*1e6
-set idd_text = $&idd_ua
-set up_text = $&cmp_up
-alterparam x = -3e-3
-reset
-tran 50p 400n
-meas tran cmp_down find v(cmp) at=390n
-set down_text = $&cmp_down
-setplot const
-let sign_ok = ($up_text gt 0.9) * ($down_text lt 0.9)
+* The search spans twice the limit, so an offset beyond it ends near 1 mV and still fails. Eight halvings
+* leave an 8 uV bracket.
+let lo = -1e-3
+let hi = 1e-3
+let lo_moved = 0
+let hi_moved = 0
 
 * Every run opens a new plot, so the search keeps its bounds in the constant plot.
 let step = 0
-while step < 12
+while step < 8
   let mid = (lo + hi)/2
   alterparam x = $&mid
   reset
   tran 50p 400n
   meas tran decision find v(cmp) at=390n
   set decision_text = $&decision
+  * supply current in the quiet half of a clock, the same in every run because x acts only later
+  meas tran idd avg i(vdd) from=160n to=195n
+  let idd_ua = -idd*1e6
+  set idd_text = $&idd_ua
   setplot const
   if $decision_text > 0.9
     let hi = mid
+    let hi_moved = 1
   else
     let lo = mid
+    let lo_moved = 1
   end
   let step = step + 1
 end
 let offset_signed_mv = (lo + hi)/2*1e3
 let offset_mv = abs(offset_signed_mv)
+* both decisions seen, so the offset lies inside the range
+let sign_ok = lo_moved * hi_moved
 
 echo "sign_ok = $&sign_ok"
 echo "offset_mv = $&offset_mv"

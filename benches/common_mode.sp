@@ -85,7 +85,7 @@ xcal outmp outmn outap outan refp refn vcm ibc p1 p1b p2 p2b p2e p2eb plus az_en
 .save v(outmp) v(outmn) v(outap) v(outan)
 
 .control
-tran 0.2n 2402n
+tran 1n 2402n
 
 * common modes 0.5 ns before each fall of p2e, from the end of the ramp on
 * A count of 25 means that the last reading is still outside 10 mV.

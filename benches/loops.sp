@@ -127,11 +127,11 @@ save xpath.xmain.replica xpath.cmbias_main xpath.cmref_aux xpath.xaux.tr
 alter @vzp[acmag] = 1
 alter @vzn[acmag] = 1
 alter @vzn[acphase] = 180
-ac dec 20 100 10g
+ac dec 10 10k 5g
 let tv = -(v(drvmp)-v(drvmn))/(v(outmp)-v(outmn))
 let aol = db((v(drvmp)-v(drvmn))/(v(xpath.gmn)-v(xpath.gmp)))
 let gain_main = 1e9
-meas ac gain_main find aol at=1k
+meas ac gain_main find aol at=10k
 
 * main differential, current injection (ac2)
 alter @vzp[acmag] = 0
@@ -139,7 +139,7 @@ alter @vzn[acmag] = 0
 alter @izp[acmag] = 1
 alter @izn[acmag] = 1
 alter @izn[acphase] = 180
-ac dec 20 100 10g
+ac dec 10 10k 5g
 let di = i(vzp) - i(vzn)
 let ti = di/(2 - di)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
@@ -164,11 +164,11 @@ alter @izn[acmag] = 0
 * main common mode, amplify phase (ac3, ac4)
 alter @icp[acmag] = 1
 alter @icn[acmag] = 1
-ac dec 20 100 10g
+ac dec 10 10k 5g
 let vo1 = 0.5*(v(drvmp)+v(drvmn))
 let k = v(xpath.xmain.cmg)/vo1
 alter cgz = 1
-ac dec 20 100 10g
+ac dec 10 10k 5g
 let vo2 = 0.5*(v(drvmp)+v(drvmn))
 let ig = i(vgz)
 let tcm = 2*vo2/((2 - ac3.k*ig)*ac3.vo1) - 1
@@ -193,11 +193,11 @@ alter vp1 dc = $&vddv
 alter vp1b dc = 0
 alter vp2 dc = 0
 alter vp2b dc = $&vddv
-ac dec 20 100 10g
+ac dec 10 10k 5g
 let vo1 = 0.5*(v(drvmp)+v(drvmn))
 let k = v(xpath.xmain.cmg)/vo1
 alter cgz = 1
-ac dec 20 100 10g
+ac dec 10 10k 5g
 let vo2 = 0.5*(v(drvmp)+v(drvmn))
 let ig = i(vgz)
 let tcm = 2*vo2/((2 - ac5.k*ig)*ac5.vo1) - 1
@@ -232,7 +232,7 @@ alter vp2b dc = 0
 * aux differential loop, voltage then current injection (ac7, ac8)
 alter @vtp[acmag] = 0.5
 alter @vtn[acmag] = 0.5
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let vx = v(outap) - v(outan)
 let vy = v(drvap) - v(drvan)
 let vi = v(xpath.gan) - v(xpath.gap)
@@ -241,7 +241,7 @@ alter @vtp[acmag] = 0
 alter @vtn[acmag] = 0
 alter @itp[acmag] = 0.5
 alter @itn[acmag] = 0.5
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let iy = i(vtp) - i(vtn)
 let tv = -ac7.vy / ac7.vx
 let ti = iy / (1 - iy)
@@ -268,13 +268,13 @@ alter @itn[acmag] = 0
 * aux CM loop, amplify phase (ac9, ac10)
 alter @iop[acmag] = 1
 alter @ion[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z11 = 0.5*(v(drvap) + v(drvan))
 let z21 = v(xpath.xaux.cmctl)
 alter @iop[acmag] = 0
 alter @ion[acmag] = 0
 alter @icm[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z12 = 0.5*(v(drvap) + v(drvan))
 let z22 = v(xpath.xaux.cmctl)
 let tcm = -z12*ac9.z21 / (ac9.z11*z22)
@@ -303,13 +303,13 @@ alter vp2 dc = 0
 alter vp2b dc = $&vddv
 alter @iop[acmag] = 1
 alter @ion[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z11 = 0.5*(v(drvap) + v(drvan))
 let z21 = v(xpath.xaux.cmctl)
 alter @iop[acmag] = 0
 alter @ion[acmag] = 0
 alter @icm[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z12 = 0.5*(v(drvap) + v(drvan))
 let z22 = v(xpath.xaux.cmctl)
 let tcm1 = -z12*ac11.z21 / (ac11.z11*z22)
@@ -334,12 +334,12 @@ end
 * replica loops in the sample phase, then in the amplify phase
 * pm_servo_main, p1 (ac13, ac14)
 alter @irsa[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z11 = v(xpath.xmain.replica)
 let z21 = v(xpath.cmbias_main)
 alter @irsa[acmag] = 0
 alter @irsb[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @irsb[acmag] = 0
 let z12 = v(xpath.xmain.replica)
 let z22 = v(xpath.cmbias_main)
@@ -361,12 +361,12 @@ end
 
 * pm_replica_aux, p1 (ac15, ac16)
 alter @irca[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z11 = v(xpath.cmref_aux)
 let z21 = v(xpath.xaux.tr)
 alter @irca[acmag] = 0
 alter @ircb[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @ircb[acmag] = 0
 let z12 = v(xpath.cmref_aux)
 let z22 = v(xpath.xaux.tr)
@@ -393,12 +393,12 @@ alter vp2b dc = 0
 
 * pm_servo_main, amp (ac17, ac18)
 alter @irsa[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z11 = v(xpath.xmain.replica)
 let z21 = v(xpath.cmbias_main)
 alter @irsa[acmag] = 0
 alter @irsb[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @irsb[acmag] = 0
 let z12 = v(xpath.xmain.replica)
 let z22 = v(xpath.cmbias_main)
@@ -420,12 +420,12 @@ end
 
 * pm_replica_aux, amp (ac19, ac20)
 alter @irca[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let z11 = v(xpath.cmref_aux)
 let z21 = v(xpath.xaux.tr)
 alter @irca[acmag] = 0
 alter @ircb[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @ircb[acmag] = 0
 let z12 = v(xpath.cmref_aux)
 let z22 = v(xpath.xaux.tr)

@@ -77,6 +77,11 @@ btk tk 0 v = temper + 273.15
 igap 0 xpath.gap dc 0 ac 0
 igan 0 xpath.gan dc 0 ac 0 180
 
+* test copies of the poly resistors, one of each width, in series to ground
+xpoly35 tpoly tpolym 0 sky130_fd_pr__res_high_po w=0.35 l=25
+xpoly69 tpolym 0 0 sky130_fd_pr__res_high_po w=0.69 l=1
+cpoly tpoly 0 1p
+
 * Operating point of the switched-capacitor nodes
 * The CMFB sense nodes hold their level by charge; behavioural sources give the level that the refresh
 * settles to through 1e9 H chokes, which play no part above a few hertz. The virtual grounds, the trim
@@ -115,17 +120,6 @@ setplot noise2
 let amplify = onoise_total/2
 set amplifyval = "$&amplify"
 
-* every poly resistor must show thermal noise, since a silent model would hide it
-set polyres = ( xr1.rbody xr1.rhead xr2.rbody xr2.rhead xrzp.rbody xrzp.rhead xrzn.rbody xrzn.rhead )
-let silent = 0
-foreach res $polyres
-  let rn = 0
-  let rn = onoise_total_r.xpath.xmain.{$res}_thermal
-  let silent = silent + (rn <= 0)
-end
-echo "poly_res_silent = $&silent"
-set silentval = "$&silent"
-
 * capacitance on each auxiliary top plate at the fall of p1e, with the bottom plates still on the input
 alter vp1 dc = $&vddv
 alter vp1b dc = 0
@@ -153,12 +147,30 @@ let ctop_ff = ctop*1e15
 let amplify_uv = $amplifyval*1e6
 let ktc_aux_uv = ktc_aux*1e6
 let input_uv = input*1e6
-echo "ctop_ff = $&ctop_ff"
+set ctopval = "$&ctop_ff"
+set ktcval = "$&ktc_aux_uv"
+set inputval = "$&input_uv"
+echo "ctop_ff = $ctopval"
 echo "amplify_uv = $&amplify_uv"
-echo "ktc_aux_uv = $&ktc_aux_uv"
-if input_uv > 0 & $silentval < 0.5
-  echo "input_uv = $&input_uv"
+echo "ktc_aux_uv = $ktcval"
+
+* both poly resistor widths of the design must make thermal noise at this corner, since a silent
+* model would hide their share; the extracted cells rename their resistors, so test copies stand in
+noise v(tpoly) vrp lin 2 1k 2k 1
+setplot noise4
+
+set polyres = ( xpoly35.rbody xpoly35.rhead xpoly69.rbody xpoly69.rhead )
+let silent = 0
+foreach res $polyres
+  let rn = 0
+  let rn = onoise_total_r.{$res}_thermal
+  let silent = silent + (rn <= 0)
 end
+echo "poly_res_silent = $&silent"
+if $inputval > 0 & $&silent < 0.5
+  echo "input_uv = $inputval"
+end
+
 * CPU time of the analyses, for the README
 rusage time
 .endc

@@ -25,7 +25,8 @@ vinn inn_s 0 0.75
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 1n 2.22u
+* to just after the tenth residue of the ripple is frozen
+tran 1n 2.13u
 wrdata psrr.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
 * CPU time of the analyses, for the README
 rusage time

@@ -49,11 +49,11 @@ save mserv mservg aref arefg vsm#branch vsa#branch
 
 * pm_servo_main, p1 (ac1, ac2)
 alter @vsm[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let tv = -v(mserv)/v(mservg)
 alter @vsm[acmag] = 0
 alter @ism[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @ism[acmag] = 0
 let iy = i(vsm)
 let ti = iy/(1 - iy)
@@ -79,11 +79,11 @@ end
 
 * pm_replica_aux, p1 (ac3, ac4)
 alter @vsa[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let tv = -v(aref)/v(arefg)
 alter @vsa[acmag] = 0
 alter @isa[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @isa[acmag] = 0
 let iy = i(vsa)
 let ti = iy/(1 - iy)
@@ -115,11 +115,11 @@ alter vp2b dc = 0
 
 * pm_servo_main, amp (ac5, ac6)
 alter @vsm[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let tv = -v(mserv)/v(mservg)
 alter @vsm[acmag] = 0
 alter @ism[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @ism[acmag] = 0
 let iy = i(vsm)
 let ti = iy/(1 - iy)
@@ -145,11 +145,11 @@ end
 
 * pm_replica_aux, amp (ac7, ac8)
 alter @vsa[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 let tv = -v(aref)/v(arefg)
 alter @vsa[acmag] = 0
 alter @isa[acmag] = 1
-ac dec 20 10k 10g
+ac dec 10 10k 5g
 alter @isa[acmag] = 0
 let iy = i(vsa)
 let ti = iy/(1 - iy)

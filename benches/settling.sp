@@ -3,18 +3,24 @@ settling: full-scale steps from the opposite residue, 45 ns amplify phase agains
 .include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/subadc.sp
 .include $ROOT/ip/calcomp.sp
-.param thigh=50n tlow=50n period={thigh+tlow}
+.param thigh=50n tlow=50n period={thigh+tlow} pairs=10 tlong=400n
+.param tswitch={10n+(2*pairs+1)*period} long_period={thigh+tlong}
 .include $ROOT/benches/stage_fixture.inc
 vdd vdd 0 pwl(0 0 200n {vdd})
 vlogic vdd_logic 0 pwl(0 0 200n {vdd_logic})
 
-* clock with its low time set so that p2 rises 45 ns before p2e falls
-vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.2n 0.2n {thigh-0.2n} {period})
+* The clock runs 2*pairs+1 periods with its low time set so that p2 rises 45 ns before p2e falls, and
+* then goes on with a 400 ns low time for the reference residues. The common modes have settled by the
+* switch, so a few long periods are enough. Each pair of sources is in series and only one moves at a time.
+vclk clk_s clk_long pulse(0 {vdd_logic} 10n 0.2n 0.2n {thigh-0.2n} {period} {2*pairs+1})
+vclk_long clk_long 0 pulse(0 {vdd_logic} {tswitch} 0.2n 0.2n {thigh-0.2n} {long_period})
 rclk clk_s clk 50
 
 * plus and minus full scale in turn, changed 30 ns before each clock edge
-vinp inp_s 0 pulse(0.5 1.3 {10n+period-30n} 0.2n 0.2n {period-0.2n} {2*period})
-vinn inn_s 0 pulse(1.3 0.5 {10n+period-30n} 0.2n 0.2n {period-0.2n} {2*period})
+vinp inp_s inp_long pulse(0 0.8 {10n+period-30n} 0.2n 0.2n {period-0.2n} {2*period} {pairs})
+vinp_long inp_long 0 pulse(0.5 1.3 {tswitch-30n} 0.2n 0.2n {long_period-0.2n} {2*long_period})
+vinn inn_s inn_long pulse(0 -0.8 {10n+period-30n} 0.2n 0.2n {period-0.2n} {2*period} {pairs})
+vinn_long inn_long 0 pulse(1.3 0.5 {tswitch-30n} 0.2n 0.2n {long_period-0.2n} {2*long_period})
 
 .options method=gear reltol=1e-3 klu
 .save v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan)
@@ -26,7 +32,7 @@ set wr_vecnames
 option numdgt=9
 
 * phase delays at this corner
-tran 0.1n 330n
+tran 0.1n 330n 0 1n
 let half = 0.5*vecmax(v(clk))
 * vectors stay with their plot, so the threshold is carried in a shell variable
 set threshold = "$&half"
@@ -39,17 +45,15 @@ echo "clock_low_ns = $&low"
 alterparam tlow = $&low
 reset
 
-tran 1n 2.01u
+* 21 normal periods and 4 long ones, to just after the last residue is frozen. The first two long residues
+* still carry a few microvolts of common-mode step, so the post takes the last two as the reference.
+let stop = 10n + 21*(50n + low) + 4*450n + 15n
+tran 1n $&stop
 meas tran amplify_start when v(xdut.p2)=$threshold rise=1 td=1u
 meas tran amplify_end when v(xdut.p2e)=$threshold fall=1 td=1u
 let amplify = (amplify_end - amplify_start)*1e9
 echo "amplify_ns = $&amplify"
-wrdata settle_short.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
-
-alterparam tlow = 400n
-reset
-tran 2n 9u
-wrdata settle_long.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
+wrdata settle.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
 * CPU time of the analyses, for the README
 rusage time
 .endc

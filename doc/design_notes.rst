@@ -124,6 +124,61 @@ Dev runs without the kit's compatibility mode
 Auxiliary common mode under mismatch
    In two of the eight mismatch samples of the stage at tt the auxiliary output common mode sat 24 mV below
    0.9 V, outside the 20 mV start-up window, although start-up is judged at the corners only and met there
-   (10 clocks at ss_cold). The refresh replica of ``ota_aux`` is 1/5 of one side, so its mismatch moves the
-   reference by several millivolts, and the kick of the adder switches at the fall of p2e adds 3 to 6 mV. A
-   larger replica, or a refresh referred to the p2e instant, is the next step.
+   (10 clocks at ss_cold). Part of it was the reading: the stage bench read the common mode between the falls
+   of p2e and p2, inside the kick of the adder switches (about 3 mV on each auxiliary output). Every bench
+   now reads it 0.3 to 0.5 ns before p2e falls. The rest is the mismatch of the 1/5 refresh replica. The
+   ``common_mode`` bench runs the signal path from power-up with eight mismatch samples, and gave 10.5 mV at
+   worst for the auxiliary and 7.5 mV for the main amplifier (schematic, dev run at tt), against the 20 mV
+   window that the project rows hold under mismatch.
+
+Adder hold step that follows the main output
+   With the auxiliary side of each CA switched by a 16/32 um gate, what CA held after the fall of p2e was up
+   to 0.29 mV smaller than the live sum at a 0.4 V residue, and only 0.12 mV smaller at 0.8 V. The switch's
+   channel charge splits between the auxiliary output and CA, and the CA side sees the main output through
+   the main-side switch, whose resistance moves with the output level, so the split follows the residue and
+   bends the transfer. The comparator weighs the live sum, so this also sits between calibration and
+   conversion. At 4/8 um the difference is 0.04 mV at worst (dev runs of the stage fixture at tt, code 16).
+   The switch still settles CA in about 1 ns.
+
+Noise counted twice at the adder
+   The first estimate integrated the amplify-phase noise at the amplifier outputs and added kT/CA for the
+   adder switches. The switches' thermal noise is already in the .noise run, so the sampled charge was
+   counted twice. The estimate now integrates the noise across both CA, which is what the next stage gets
+   when the auxiliary side opens, and adds only the top-plate kT/C of the auxiliary network. At ff_hot this
+   gave 219 uV where the old sum gave 248 uV (schematic, dev runs).
+
+Main output noise held on Cc
+   Cc took the main output directly, so its charge at the fall of p1e held the main output's noise across
+   the p1 short with a weight of one. Cc's main-side plates, and every trim unit with them, now sit on vcm
+   through p1 and join the main output only in p2 through a 16/32 um switch. The path, the residue memory
+   and the supply ripple that took it are gone, and Cc's own sampled charge is part of the measured top-plate
+   capacitance.
+
+Calibration one step high
+   The search ended at floor(x), where x is the code at which the span equals 2 vref, and tracking then
+   alternated between that code and the next, so the rounded mean was always one above floor(x). A half-size
+   trim unit now couples its own main output during calibration and the other output during conversion, so
+   every calibration comparison runs half a step above the conversion code, and the result is the nearest
+   code.
+
+Replica loop of the auxiliary amplifier
+   The half-circuit replica that sets cmref is a feedback loop through xr10. In p1 the refresh capacitors
+   are off cmref, and the loop crossed at 910 MHz with 50.7 degrees at tt. 50 fF on cmref brings it to
+   73 to 78 degrees over the corners (dev runs of ``replica``).
+
+Loop gain of a Miller-compensated replica servo
+   A first try read the servo's loop gain from driving-point impedances at two of its nodes, which the
+   auxiliary common-mode loop uses. The Miller capacitor bridges those two nodes, so the formula lost the
+   pole splitting and gave 38 degrees at 480 MHz. Each replica's gate now has its own pin, joined to the
+   replica output at the stage level, and the ``replica`` bench breaks the loop there with a series probe.
+
+Planted compensation slip
+   A shorted nulling resistor left pm_main at 57.4 degrees at tt, 58.4 at ss_hot and 60.9 at ff_hot, so it
+   would pass the row. The planted fault is a decimal-point slip in both Miller capacitors instead
+   (2.43 um for 24.3 um), which gave 19.5 degrees at tt.
+
+Looser transient tolerance with the co-simulation
+   ngspice tightens trtol to 1 whenever an XSPICE device is present, and ``.options xtrtol=7`` halves a stage
+   run's CPU time. In a stage run at tt it also moved the calibration comparator's threshold by about
+   0.1 % of the span and made one search decision wrong, so calibration ended at code 18 with -0.133 % gain
+   error, where the default ended at code 16 with -0.024 %. The stage keeps the default.

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Turns the spec/values.csv of a crossed-corner run into the results table of doc/crossed_corners.rst.
 
-usage: crossed_table.py VALUES.csv CONFIG.toml [--record RECORD.rst --commit SHA [--cpu-seconds N] [--ip-changed]]
+usage: crossed_table.py VALUES.csv CONFIG.toml [--record RECORD.rst --commit SHA [--cpu-seconds N] [--local-changes]]
 """
 
 import argparse
@@ -116,22 +116,26 @@ def cell(row, value):
     return f"**{text}**" if row.shortfall(value) > 0 else text
 
 
+def line(entries, widths):
+    return "  ".join(entry.ljust(width) for entry, width in zip(entries, widths)).rstrip()
+
+
 def render(corners, rows, values, netlists, description):
     if netlists == {"schematic"}:
         description += " Every figure comes from the schematic netlist."
     elif netlists:
         description += f" Figures come from these netlists: {', '.join(sorted(netlists))}."
-    lines = [description, "", ".. list-table::", "   :header-rows: 1", ""]
     header = ["Row", "Unit", "Limit", *corners, "Worst"]
     body = []
     for row in rows:
         pick = worst(row, corners, values)
         last = f"{cell(row, pick[0])} ({pick[1]})" if pick else "no value"
         body.append([row.name, row.unit, row.limit(), *(cell(row, values.get((row.name, corner))) for corner in corners), last])
-    for entries in [header, *body]:
-        lines.append(f"   * - {entries[0]}")
-        lines.extend(f"     - {entry}" for entry in entries[1:])
-    lines.append("")
+
+    # a simple table keeps one row a line, so a later run shows up as a short diff
+    widths = [max(len(entries[column]) for entries in [header, *body]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [description, "", rule, line(header, widths), rule, *(line(entries, widths) for entries in body), rule, ""]
 
     found = misses(corners, rows, values)
     if not found:
@@ -147,10 +151,10 @@ def render(corners, rows, values, netlists, description):
     return "\n".join(lines)
 
 
-def describe(commit, cpu_seconds, ip_changed):
+def describe(commit, cpu_seconds, local_changes):
     text = f"From ``signoff run corners/crossed.toml -j 2`` on commit {commit}"
-    if ip_changed:
-        text += ", with local changes under ``ip/``"
+    if local_changes:
+        text += ", with local changes under ``ip/`` or ``benches/``"
     if cpu_seconds is not None:
         text += f", {cpu_seconds / 60:.0f} CPU minutes with two simulations at a time"
     return text + "."
@@ -173,12 +177,12 @@ def main(argv=None):
     parser.add_argument("--record")
     parser.add_argument("--commit", default="(not given)")
     parser.add_argument("--cpu-seconds", type=float)
-    parser.add_argument("--ip-changed", action="store_true")
+    parser.add_argument("--local-changes", action="store_true")
     args = parser.parse_args(argv)
     try:
         corners, rows = read_config(args.config)
         values, netlists = read_values(args.values, corners, rows)
-        block = render(corners, rows, values, netlists, describe(args.commit, args.cpu_seconds, args.ip_changed))
+        block = render(corners, rows, values, netlists, describe(args.commit, args.cpu_seconds, args.local_changes))
         if args.record:
             write_record(args.record, block)
         else:

@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import pytest
 
@@ -46,8 +47,10 @@ def test_known_table(tmp_path, capsys):
     text = capsys.readouterr().out
     assert text.startswith("From ``signoff run corners/crossed.toml -j 2`` on commit abc1234, 10 CPU minutes")
     assert "Every figure comes from the schematic netlist." in text
-    assert "   * - pm_main\n     - deg\n     - at least 55\n     - 81.2\n     - **52.04**\n     - **52.04** (ff_cold_highv)" in text
-    assert "   * - settling\n     - %\n     - at most 0.05\n     - 0.0061\n     - no value\n     - 0.0061 (ss_cold_lowrc)" in text
+    table = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line) for line in text.splitlines())}
+    assert table["Row"] == ["Unit", "Limit", "ss_cold_lowrc", "ff_cold_highv", "Worst"]
+    assert table["pm_main"] == ["deg", "at least 55", "81.2", "**52.04**", "**52.04** (ff_cold_highv)"]
+    assert table["settling"] == ["%", "at most 0.05", "0.0061", "no value", "0.0061 (ss_cold_lowrc)"]
     assert "Misses (2)" in text
     assert "- ``pm_main`` at ``ff_cold_highv``: 52.04 deg, against at least 55." in text
     assert "- ``settling`` at ``ff_cold_highv``: no value, so the run failed." in text
