@@ -48,7 +48,7 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # block benches at the crossed corners, outside CI; the table goes into doc/crossed_corners.rst
-crossed:
+crossed: all
 	@mkdir -p build/crossed
 	@commit=$$(git rev-parse --short HEAD); changed=$$(git status --short ip/ benches/ | grep -q . && echo --local-changes); \
 	/usr/bin/time -o build/crossed/cpu.txt -f "%U %S" $(SIGNOFF) run corners/crossed.toml -j 2; status=$$?; \

@@ -44,7 +44,10 @@ abridge_out [ddone dt4 dt3 dt2 dt1 dt0 dstrobe daz dplus dcal] [done trim4 trim3
 xdut vdd 0 vdd_logic inp inn refp refn vcm iref clk cal plus az_en strobe_en
 + trim0 trim1 trim2 trim3 trim4 cmp dhi dlo resmp resmn resap resan residue_stage
 
-.options method=gear reltol=1e-3 klu
+* ngspice tightens trtol to 1 for the co-simulation; xtrtol = 3 gives back part of the step size. A stage
+* run at tt on the extracted cells took a third fewer time points, and its residues matched a
+* reltol = 1e-4 run of the default within 9.2 uV. At xtrtol = 7 the calibration comparator misjudged the span.
+.options method=gear reltol=1e-3 klu xtrtol=3
 .save v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan)
 + v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn)
 + v(dhi) v(dlo) v(done) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(inp_s) v(inn_s) i(vdd)

@@ -62,12 +62,11 @@ and otherwise both low or both high.
 Benches and rows
 ----------------
 
-Every row holds the limit that the specification or ``signoff/residue.toml`` sets for the same figure. The
-rows with the prefix ``block_`` judge the phase margins on each amplifier's own testbench, where the
-common-mode loop is printed for the amplify and the sample phase apart. The ``loops`` testbench gives the
-stage rows, with the lower of the two common-mode margins. Mismatch is judged at tt in the sign-off
-configuration, so every figure here is a nominal one. The clock generator and the bias have no testbench of
-their own, and ``settling`` stands for both because it runs the whole signal path from ``clk``.
+Every row holds the limit that the specification or ``signoff/residue.toml`` sets for the same figure.
+Mismatch is judged at tt in the sign-off configuration, so every figure here is a nominal one. Both
+amplifiers are simulated as extracted from their layouts, as in the sign-off. The clock generator and the
+bias have no testbench of their own, and ``settling`` stands for both because it runs the whole stage from
+``clk``.
 
 .. list-table::
    :header-rows: 1
@@ -78,24 +77,18 @@ their own, and ``settling`` stands for both because it runs the whole signal pat
    * - ``switch``
      - switch_tg
      - switch_resistance
-   * - ``ota_main_loop``
-     - ota_main
-     - block_pm_main, block_pm_cm_main, block_pm_cm_main_p1
-   * - ``ota_aux_loop``
-     - ota_aux
-     - block_pm_aux, block_pm_cm_aux, block_pm_cm_aux_p1
    * - ``loops``
-     - both amplifiers with their stage networks
+     - both amplifiers in the signal path
      - pm_main, pm_aux, pm_cm_main, pm_cm_aux
+   * - ``replica``
+     - the replica loops inside both amplifiers
+     - pm_servo_main, pm_replica_aux
    * - ``noise``
      - signal path in the amplify phase (an estimate from .noise plus sampled kT/C)
      - noise
-   * - ``ota_main_reset``
-     - ota_main with its sample-phase short
-     - main_memory
-   * - ``ota_main_cm``, ``ota_aux_cm``
-     - each amplifier's switched-capacitor CMFB, clocked from power-up
-     - main_common_mode, aux_common_mode
+   * - ``common_mode``
+     - signal path clocked from power-up
+     - main_common_mode, aux_common_mode, main_memory
    * - ``subadc_check``
      - subadc
      - subadc_function
@@ -103,7 +96,7 @@ their own, and ``settling`` stands for both because it runs the whole signal pat
      - calcomp
      - cal_offset
    * - ``settling``
-     - whole signal path with clockgen and bias
+     - whole stage with clockgen and bias
      - settling
 
 The whole stage bench (``stage``) is left out because one run costs more than ten CPU minutes.
@@ -118,68 +111,41 @@ The testbenches read the circuits from the working tree, so the results say when
 had local changes. A value that misses its limit is printed in bold, and a run that left no value counts as
 a miss. The target exits non-zero when any row misses.
 
-Simulation time
----------------
+Earlier run
+-----------
 
-The run below took 133 CPU minutes (71 minutes of wall time), more than twice our aim of one CPU hour. Two
-testbenches account for most of it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Testbench
-     - CPU minutes, seven corners
-     - Longest corner (minutes)
-   * - ``settling``
-     - 51
-     - 8.6 (ff_cold_highv)
-   * - ``ota_main_loop``
-     - 44
-     - 9.4 (sf_cold)
-   * - ``calcomp``
-     - 21
-     - 3.1
-   * - ``subadc_check``
-     - 7.6
-     - 1.2
-   * - the other seven
-     - 11
-     - 0.7
-
-Nearly all of the time in ``ota_main_loop`` goes into the DC sweep of the input offset that finds the
-open-loop gain at the swing limits. The sweep has 3001 points, and ngspice falls back to gmin stepping at
-about 2600 to 2960 of them at every corner. In this run its phase margins equal those of ``loops``, which takes seconds.
-A coarser sweep, or leaving ``ota_main_loop`` out, would bring the run to about 90 CPU minutes.
+The first cut (commit 9cc8d30, schematic only) ran the same corners with the benches it had then, in
+133 CPU minutes, and met every row. Its tightest figures were the noise estimate at sf_hot_highv (237.6 uV,
+before the estimate stopped counting the adder's kT/C twice), the auxiliary common mode at
+ff_hot_lowv_highrc (8.1 mV) and the auxiliary common-mode loop in the sample phase at ff_cold_highv
+(63.2 degrees). Most of its time went into a 3001-point DC sweep of a block bench that has since been
+replaced by ``loops``.
 
 Results
 -------
 
 .. crossed results start: written by scripts/crossed_table.py
 
-From ``signoff run corners/crossed.toml -j 2`` on commit 9cc8d30, 133 CPU minutes with two simulations at a time. Every figure comes from the schematic netlist.
+From ``signoff run corners/crossed.toml -j 3`` on a clean export of commit 68d108a, 99 CPU minutes with three simulations at a time (38 minutes of wall time). Both amplifiers are their extracted layouts in every bench; signoff names a bench ``schematic`` when it also holds schematic blocks (switches, capacitor arrays), and ``configured`` when it holds only the drawn cells.
 
-===================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
-Row                  Unit    Limit         ss_cold_lowrc  ff_hot_lowv_highrc  sf_cold    fs_cold    sf_hot_highv  fs_hot_highv  ff_cold_highv  Worst
-===================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
-switch_resistance    ohm     at most 1000  844.1          341.4               696.5      401.9      293.7         245.4         192.3          844.1 (ss_cold_lowrc)
-block_pm_main        deg     at least 55   83.81          86.54               91.36      85.35      87.36         82.04         92.68          82.04 (fs_hot_highv)
-block_pm_cm_main     deg     at least 55   104            132.5               115.9      118.8      119           130.6         127            104 (ss_cold_lowrc)
-block_pm_cm_main_p1  deg     at least 55   124.5          134.1               134.1      150.9      157.7         130.2         119.1          119.1 (ff_cold_highv)
-block_pm_aux         deg     at least 55   96.55          94.24               97.65      95.57      92.69         92.56         92.93          92.56 (fs_hot_highv)
-block_pm_cm_aux      deg     at least 55   95.54          92.48               94.31      94.32      90.49         92.03         90.62          90.49 (sf_hot_highv)
-block_pm_cm_aux_p1   deg     at least 55   68.08          67.23               65.45      66.07      65.94         65.04         63.17          63.17 (ff_cold_highv)
-pm_main              deg     at least 55   83.81          86.54               91.36      85.35      87.36         82.04         92.68          82.04 (fs_hot_highv)
-pm_aux               deg     at least 55   96.55          94.24               97.65      95.57      92.69         92.56         92.93          92.56 (fs_hot_highv)
-pm_cm_main           deg     at least 55   104            132.5               115.9      118.8      119           130.2         119.1          104 (ss_cold_lowrc)
-pm_cm_aux            deg     at least 55   68.08          67.23               65.45      66.07      65.94         65.04         63.17          63.17 (ff_cold_highv)
-noise                uV rms  at most 250   220.3          227                 209        194.1      237.6         235.1         187.3          237.6 (sf_hot_highv)
-main_memory          %       at most 0.05  0.0006087      3.514e-05           1.532e-05  8.849e-08  4.857e-09     1.579e-09     2.609e-12      0.0006087 (ss_cold_lowrc)
-main_common_mode     mV      at most 10    1.239          6.222               0.5231     5.161      7.152         1.095         3.36           7.152 (sf_hot_highv)
-aux_common_mode      mV      at most 10    6.623          8.067               0.9888     2.507      3.64          4.183         6.391          8.067 (ff_hot_lowv_highrc)
-subadc_function      codes   at most 0     0              0                   0          0          0             0             0              0 (ss_cold_lowrc)
-cal_offset           mV      at most 0.5   0.03296        0.05005             0.02319    0.01831    0.04761       0.04028       0.03296        0.05005 (ff_hot_lowv_highrc)
-settling             %       at most 0.05  0.001484       0.0006218           0.002614   0.0003767  0.00033       0.0003011     0.001668       0.002614 (sf_cold)
-===================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
+=================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
+Row                Unit    Limit         ss_cold_lowrc  ff_hot_lowv_highrc  sf_cold    fs_cold    sf_hot_highv  fs_hot_highv  ff_cold_highv  Worst
+=================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
+switch_resistance  ohm     at most 1000  844.1          341.4               696.5      401.9      293.7         245.4         192.3          844.1 (ss_cold_lowrc)
+pm_main            deg     at least 55   83.88          85.21               91.44      84.15      86.73         80.54         90.66          80.54 (fs_hot_highv)
+pm_aux             deg     at least 55   102.2          95.18               104.1      97.86      91.52         90.25         90.01          90.01 (ff_cold_highv)
+pm_cm_main         deg     at least 55   92.87          129.3               113.4      148.1      115.5         144.7         123            92.87 (ss_cold_lowrc)
+pm_cm_aux          deg     at least 55   71.82          69.39               69.93      69.22      67.9          66.7          66.42          66.42 (ff_cold_highv)
+pm_servo_main      deg     at least 55   91.28          90.68               90.77      90.74      90.77         90.67         90.37          90.37 (ff_cold_highv)
+pm_replica_aux     deg     at least 55   79.7           79.39               80.58      78.58      81.31         77.75         77.55          77.55 (ff_cold_highv)
+noise              uV rms  at most 250   156.7          182.3               148.8      152.1      200.3         200.2         162.3          200.3 (sf_hot_highv)
+main_common_mode   mV      at most 10    3.647          5.54                1.845      6.532      4.41          0.5306        2.607          6.532 (fs_cold)
+aux_common_mode    mV      at most 10    5.934          6.434               6.633      6.468      8.754         8.25          8.805          8.805 (ff_cold_highv)
+main_memory        %       at most 0.05  0.002014       0.0005207           4.599e-05  2.648e-05  2.547e-06     3.929e-05     1.79e-07       0.002014 (ss_cold_lowrc)
+subadc_function    codes   at most 0     0              0                   0          0          0             0             0              0 (ss_cold_lowrc)
+cal_offset         mV      at most 0.5   0.03516        0.05078             0.02734    0.01953    0.04297       0.04297       0.03516        0.05078 (ff_hot_lowv_highrc)
+settling           %       at most 0.05  0.0003228      0.0004714           0.0003299  0.0008678  0.0006402     0.00029       0.0005145      0.0008678 (fs_cold)
+=================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
 
 Every row is met at every crossed corner.
 

@@ -181,4 +181,13 @@ Looser transient tolerance with the co-simulation
    ngspice tightens trtol to 1 whenever an XSPICE device is present, and ``.options xtrtol=7`` halves a stage
    run's CPU time. In a stage run at tt it also moved the calibration comparator's threshold by about
    0.1 % of the span and made one search decision wrong, so calibration ended at code 18 with -0.133 % gain
-   error, where the default ended at code 16 with -0.024 %. The stage keeps the default.
+   error, where the default ended at code 16 with -0.024 %. At ``xtrtol = 3`` the stage on the extracted
+   cells took 29,545 time points against 43,219, calibrated to the same code at tt, ss_cold and ff_hot, and
+   its residues stayed within 9.2 uV of a reltol = 1e-4 run of the default, so the stage uses it.
+
+Longer runs with the extracted cells
+   The extracted amplifiers carry every finger as its own device (238 in ``ota_main`` and 170 in
+   ``ota_aux``, against about 60 and 45 lines of schematic) and about 700 coupling capacitors. A stage run
+   at tt took the same number of time points as on the schematic but about 1.35 times the CPU time, and
+   the AC loop bench went from 16 s to 2.5 minutes, so its sweeps now take 10 points a decade from 10 kHz
+   to 5 GHz, which moved no margin by more than 0.3 degrees.

@@ -31,7 +31,7 @@ stands in ``signoff/pending``.
      - The main outputs are shorted in p1 (``xshm``), and so are the first-stage outputs inside ``ota_main``
        (row 12).
      - ``settling`` (full-scale steps from the opposite residue) and the alternating staircase in ``stage``.
-       ``ota_main_reset`` prints the memory left after one sample phase.
+       ``common_mode`` prints the memory left after one sample phase.
    * - 3
      - At ss_cold a regular-threshold transmission gate is off at mid-scale (80 kohm at 0.9 V).
      - blocking
@@ -94,7 +94,7 @@ stands in ``signoff/pending``.
        p1.
      - blocking
      - ``ota_main`` also shorts its first-stage outputs in p1.
-     - ``ota_main_reset`` gives 0.009 % at worst (ss_cold, project row ``main_memory``), and ``settling``.
+     - ``common_mode`` holds it as the project row ``main_memory``, and ``settling``.
    * - 13
      - A p2e made by a fixed 45 ns delay cannot hold over corners and blinds the settling bench, because the
        long reference would be frozen at the same 45 ns.
@@ -102,7 +102,8 @@ stands in ``signoff/pending``.
      - p2e falls at the clock's rising edge and every control is held by the p1 latches until p2 has fallen.
        The settling bench measures the phase delays, sets the clock's low time so that p2 rises exactly
        45 ns before p2e falls, and then repeats with a 400 ns low time as the reference.
-     - ``settling`` (prints ``clock_low_ns`` and ``amplify_ns``): 0.0005 % at tt.
+     - ``settling`` (prints ``clock_low_ns`` and ``amplify_ns``). It now runs the long low time for four
+       periods after the common modes have settled, in the same run.
    * - 14
      - Repeated comparisons at one code cannot repair a wrong search decision, and without noise the count
        saturates, so quantization is a full step.

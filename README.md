@@ -10,7 +10,8 @@ weighs the residue span at plus and minus full scale against 2 vref.
 
 Everything is transistor-level SPICE on the kit's devices (`ip/`), the calibration logic is synthesizable
 SystemVerilog (`rtl/`) that runs inside the ngspice transient through `d_cosim`, and every bench is a plain
-ngspice deck (`benches/`).
+ngspice deck (`benches/`). The core, both amplifiers with their switched-capacitor CMFB, is drawn by a
+`klayout.db` script (`layout/`) and simulated back in the stage as extracted by `signoff`.
 
 ## Block diagram
 
@@ -19,13 +20,17 @@ ngspice deck (`benches/`).
             |                                                                       |
  inp/inn -->+--[input select]--+--Cs1/Cf1--> ota_main ----+--- outm ---+---CA (crossed)--+--> resmp/resmn
  refp/refn -+                  |                          |            |                 |    resap/resan
-            |                  |       trim_coupling (Cc) +            +-> calcomp --> cmp
+            |                  |  trim_coupling (Cc, on vcm in p1) +   +-> calcomp --> cmp
             |                  +--Cs2/Cf2--> ota_aux  <---+                 ^
             |                                    +------------ outa --------+--CA-----+
             +--> subadc (two StrongARM at +-vref/4) --> dhi/dlo, DAC switch controls
  clk, cal, plus, az_en, strobe_en, trim[4:0] --> logic buffers (vdd_logic) --> p1 latches
  iref 10 uA --> bias --> ota_main, ota_aux, calcomp
 ```
+
+The networks, both amplifiers with their routing estimates, Cc with its trim and the adder form one
+subcircuit, `signal_path`, which the stage and every bench that needs the network instantiate. Its amplifier
+output pins are separate ports, which the stage joins and the loop bench opens with its probes.
 
 ## Results
 
