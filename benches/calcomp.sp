@@ -58,6 +58,8 @@ let step = 0
 while step < 8
   let mid = (lo + hi)/2
   alterparam x = $&mid
+  * reset restarts the analysis time, so the run reports it before each one
+  rusage time
   reset
   tran 50p 400n
   meas tran decision find v(cmp) at=390n

@@ -43,6 +43,8 @@ meas tran p2e_fall when v(xdut.p2e)=$threshold fall=1 td=300n
 let low = 45n + (p2_rise - clock_fall) - (p2e_fall - clock_rise)
 echo "clock_low_ns = $&low"
 alterparam tlow = $&low
+* reset restarts the analysis time, so the run reports it first
+rusage time
 reset
 
 * 21 normal periods and 4 long ones, to just after the last residue is frozen. The first two long residues

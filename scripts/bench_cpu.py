@@ -4,7 +4,8 @@
 usage: bench_cpu.py SPEC_FOLDER [SPEC_FOLDER ...]
 
 Every deck ends with `rusage time`, which prints "Total analysis time (seconds) = N" into its run.log.
-The time spent reading the netlist is not in that figure.
+ngspice restarts that time at every `reset`, so a deck that resets its circuit also reports just before
+each reset, and the reports of one run add up. The time spent reading the netlist is not in that figure.
 """
 
 import pathlib
@@ -19,18 +20,18 @@ class CpuError(Exception):
 
 
 def run_seconds(log):
-    """The last analysis time that a run log reports."""
-    found = None
+    """The analysis time of one run: the sum of the times that its log reports."""
+    found = []
     for line in log.read_text(errors="replace").splitlines():
         match = LINE.match(line.strip())
         if match:
             try:
-                found = float(match.group(1))
+                found.append(float(match.group(1)))
             except ValueError as error:
                 raise CpuError(f"{log}: unparsed time {match.group(1)!r}") from error
-    if found is None:
+    if not found:
         raise CpuError(f"{log} reports no analysis time")
-    return found
+    return sum(found)
 
 
 def bench_seconds(folder):

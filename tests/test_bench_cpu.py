@@ -32,9 +32,9 @@ def test_largest_bench_first_in_either_order(tmp_path):
     assert first[-1] == "| all | 2 | 11.0 |"
 
 
-def test_last_report_of_a_run_counts(tmp_path):
+def test_reports_between_resets_add_up(tmp_path):
     write_run(tmp_path, "calcomp", "tt", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 30\n")
-    assert bench_cpu.bench_seconds(tmp_path)["calcomp"] == (1, pytest.approx(30.0))
+    assert bench_cpu.bench_seconds(tmp_path)["calcomp"] == (1, pytest.approx(31.0))
 
 
 def test_missing_or_garbled_input_fails(tmp_path):

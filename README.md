@@ -76,26 +76,28 @@ From `.ci/run` (`make check`, whole `signoff run signoff/residue.toml`) on a cle
 
 | What | Command |
 | --- | --- |
-| Stage bench at one corner, with its figures | `make stage CORNER=tt` |
 | Tests: build, script tests, the whole sign-off, the pending list | `make check` |
+| Drawn cells, `build/gds/ota_main.gds` and `build/gds/ota_aux.gds` | `make layout` |
+| PNG views of the drawn cells in `doc/` | `make plots` |
+| Stage bench at one corner, with its figures | `make stage CORNER=tt` |
+| Block benches at seven crossed corners, outside CI, into `doc/crossed_corners.rst` | `make crossed` |
+| Analysis CPU time per bench of a finished sign-off run | `python3 scripts/bench_cpu.py build/signoff/*/spec` |
 
-`make check` is what `.ci/run` calls. It builds the logic for the co-simulation (`build/rtl/cal_ctrl.vvp`) and the
-generated trim netlist, runs the measurement scripts' tests with pytest, runs `signoff run` on every configuration
-in `signoff/`, and prints `signoff/pending`.
+`make check` is what `.ci/run` calls. It builds the logic for the co-simulation (`build/rtl/cal_ctrl.vvp`), the
+generated trim netlist and the drawn cells, runs the measurement scripts' tests with pytest, runs `signoff run`
+on every configuration in `signoff/` (the stage in `residue.toml`, and each drawn amplifier with DRC, LVS,
+extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `signoff/pending`.
 
 ## Simulation time
 
-One stage run at tt (power-up, calibration, span and a twelve-level staircase, 6.45 us) took 783 s of user CPU time,
-measured by `make stage-cpu` on this machine while a full sign-off run shared its cores. The plan allowed
-4 CPU minutes, which the stage does not meet. The transient benches of the whole stage run at reltol = 1e-3 with
-KLU. A copy of the stage deck run directly in ngspice at tt (without the compatibility mode that `signoff` sets)
-took 10.4 CPU minutes at reltol = 1e-3 and 19.1 at reltol = 1e-4, and the two runs gave the same residues within
-10 uV.
+{SIMTIME}
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with
-ngspice 45 with `d_cosim`, Icarus Verilog 13 and the sky130A kit under `$PDK_ROOT`. `signoff run` prints one verdict
+ngspice 45 with `d_cosim`, Icarus Verilog 13, Magic and Netgen, KLayout with the `klayout` Python module
+(`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the sky130A kit under `$PDK_ROOT`. The layout script takes
+its devices from the kit's own Magic generator. `signoff run` prints one verdict
 on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -103,10 +105,12 @@ on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that e
 
 | Folder | Contents |
 | --- | --- |
-| `ip/` | one subcircuit a file; `residue_stage`, `subadc` and `calcomp` are levels that benches include |
+| `ip/` | one subcircuit a file; `residue_stage`, `signal_path`, `subadc` and `calcomp` are levels that benches include |
+| `layout/` | the `klayout.db` script that draws both amplifiers, its device helpers, and the PNG script |
 | `rtl/` | `cal_ctrl` and its single-vector wrapper for `d_cosim` |
 | `benches/` | ngspice decks and the Python scripts that measure their waveforms |
-| `signoff/` | the configuration, the copy of the locked limits, and the pending list |
-| `scripts/` | the generator of `ip/trim_coupling.sp` |
-| `tests/` | tests of the measurement scripts |
-| `doc/` | design review, design notes |
+| `signoff/` | the configurations, the copy of the locked limits, and the pending list |
+| `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
+| `scripts/` | the generator of `ip/trim_coupling.sp`, the README and crossed-corner tables, the CPU summary |
+| `tests/` | tests of the measurement scripts, and the planted faults (`tests/faults/`) |
+| `doc/` | design review, design notes, crossed corners, PNG views of the drawn cells |
