@@ -129,7 +129,9 @@ Auxiliary common mode under mismatch
    now reads it 0.3 to 0.5 ns before p2e falls. The rest is the mismatch of the 1/5 refresh replica. The
    ``common_mode`` bench runs the signal path from power-up with eight mismatch samples, and gave 10.5 mV at
    worst for the auxiliary and 7.5 mV for the main amplifier (schematic, dev run at tt), against the 20 mV
-   window that the project rows hold under mismatch.
+   window that the project rows hold under mismatch. With the extracted amplifiers the sign-off run gave
+   13.0 mV for the auxiliary amplifier under mismatch, and 9.8 mV at ff_hot against the 10 mV of the corner
+   row, which is the thinnest margin in the stage. A larger replica is the next step if it moves further.
 
 Adder hold step that follows the main output
    With the auxiliary side of each CA switched by a 16/32 um gate, what CA held after the fall of p2e was up

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by readers who saw only the specification and the plan, and each
 finding below was shown with a failing case. A second set of cases (rows 12 to 15) was found later by
 reading the plan and the specification. Every fix is in the circuit, the logic or a bench, and no limit was
-eased. The last column names the run that covers the case, with figures from the schematic in the
-sign-off run that the README names. Where that part is not built yet, the case
+eased. The last column names the run that covers the case, with figures from the sign-off run that the
+README names. Where that part is not built yet, the case
 stands in ``signoff/pending``.
 
 .. list-table::
@@ -119,3 +119,76 @@ stands in ``signoff/pending``.
        phases.
      - ``loops``: the auxiliary common-mode loop has 65 degrees in p1 against 91 in the amplify phase at tt,
        and the row takes the lower.
+
+Review of the first cut
+-----------------------
+
+The first cut (schematic, four corners) was read against the specification and the plan, and six stage
+transients at tt and one clean-clone CI run were made to check it. Each finding below was fixed at its
+cause. Figures in the last column come from the sign-off run that the README names, on the extracted
+amplifiers, unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - One stage transient cost 10.5 to 13 CPU minutes and CI 209 CPU minutes, close to CI's two hours on a
+       2-core machine, and the stage's 20-minute limit was passed on a busy machine.
+     - blocking
+     - Cheaper decks (loop sweeps at 10 points a decade, one settling run with the long clocks at its end,
+       eight bisection steps in ``calcomp``, ``xtrtol = 3`` in the stage after a reltol = 1e-4 reference agreed
+       within 9.2 uV), and ``minutes`` set to at least three times a run's CPU need.
+     - CPU per bench and in all in the README. Not met: all of CI took 360 CPU minutes, 188 of them in twelve stage runs of about 15.7 (see the README).
+   * - 17
+     - The search ended at floor(x) and tracking alternated k and k + 1, so the rounded mean was always
+       k + 1: 0 to 1 step high, never low (0.042 % at code 16 where code 15 gave 0.009 %).
+     - major
+     - A half-size trim unit couples its own main output in calibration and the other output in conversion,
+       so every comparison runs half a step above the conversion code and the nearest code is latched.
+     - ``stage`` prints ``trim_code`` and ``gain_error_signed_pct``: code 16 at every corner, -0.0011 % at
+       tt and -0.0074 % at ss_cold, and at most 0.034 % (code 15) over eight mismatch samples.
+   * - 18
+     - The gain error after calibration grew with the distance of the final code from mid-code, beyond one
+       step plus the comparator offset.
+     - major
+     - The adder's auxiliary-side switch shed a channel charge whose split followed the main output level,
+       so CA held up to 0.29 mV less than the live sum at a 0.4 V residue. The switch is now 4/8 um, which
+       leaves 0.04 mV (stage fixture at tt, schematic). The stage fits CA's held residue against the live
+       sum and prints the factor and the step.
+     - ``stage`` prints ``adder_k`` and ``hold_step_mv`` (0.015 and -0.003 mV at tt, from the small vm2 of a
+       calibrated stage); ``gain_error_mismatch``, 0.034 % at worst over eight samples.
+   * - 19
+     - Cc's charge at the fall of p1e held the main output's noise across its p1 short, uncancelled (about
+       26 uV at ff_hot).
+     - major
+     - Cc's main-side plates, with every trim unit, sit on vcm in p1 and join the main output in p2. The
+       noise estimate now integrates across CA, where the adder switches' kT/C is already counted.
+     - ``noise``: 215 uV at worst (ff_hot), 180 uV at tt.
+   * - 20
+     - The wire loads stood for routing that extraction would not restore.
+     - major
+     - ``route_main`` and ``route_aux`` hold the stage routing from the floorplan and stay in ``signal_path``;
+       the in-cell estimates were dropped when the cells were drawn and extracted.
+     - ``noise`` and ``settling`` with the extracted cells.
+   * - 21
+     - ``loops`` wired CA with the opposite sign and lacked the trim load; the PSRR fit took start-up drift
+       into the tone; the stage read the common mode inside the p2e kick; 2 of 8 samples had the auxiliary
+       common mode 24 mV low.
+     - minor
+     - Every bench that needs the network instantiates ``signal_path``; the PSRR fit removes a linear drift;
+       the common modes are read just before p2e falls; project rows hold both common modes under mismatch.
+     - ``loops``, ``psrr``, ``common_mode`` (rows ``main_common_mode_mismatch`` and
+       ``aux_common_mode_mismatch``: 6.4 and 13.0 mV at worst against 20).
+   * - 22
+     - The replica servo of ``ota_main`` and the cmref replica of ``ota_aux`` are feedback loops that no bench
+       showed. The cmref loop had 50.7 degrees in p1 (schematic, tt).
+     - major
+     - Each replica's gate has its own pin, joined at the stage, and ``replica`` opens the loop there with a
+       series probe in both phases. 50 fF on cmref slows its p1 loop.
+     - ``replica``: 90.7 degrees for the servo and 77.6 for the cmref replica at worst

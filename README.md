@@ -35,26 +35,26 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/readme_table.py -->
-From `.ci/run` (`make check`, whole `signoff run signoff/residue.toml`) on a clean clone of commit 3489b09, 14 minutes of wall time and 107 CPU minutes on 8 cores. An earlier clean-clone run of commit bf4dee6 gave the same table. Every figure comes from the schematic netlist, because no layout is drawn yet, and the noise row is an estimate from .noise plus sampled kT/C. Rows that are not measured stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit e491653, 50 minutes of wall time and 360 CPU minutes on 8 cores. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells. The noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.4 degrees and the auxiliary loop's at 89.0 degrees at worst (ff_hot, each cell alone extracted). Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.044941 | % | ss_cold | 0.00046996 | 0.044941 | met on the schematic |
-| gain error after calibration, worst mismatch sample | at most 0.15 | 0.082719 | % | tt sample 1 | 0.030848 | 0.082719 | met on the schematic |
-| gain error after calibration, stretch goal | at most 0.05 | 0.044941 | % | ss_cold | 0.00046996 | 0.044941 | met on the schematic (stretch) |
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0073788 | % | ss_cold | 0.0011264 | 0.0073788 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.034247 | % | tt sample 1 | 0.00053075 | 0.034247 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.0073788 | % | ss_cold | 0.0011264 | 0.0073788 | met on the schematic (stretch) |
 | clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.14632 | LSB | tt | 0.14632 | 0.14632 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.14632 | LSB | tt | 0.026294 | 0.14632 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.030712 | LSB | tt | 0.030712 | 0.030712 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.030712 | LSB | tt | 0.011727 | 0.030712 | met on the schematic |
 | clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
-| supply power while converting, calibration logic excluded | at most 7 | 3.2435 | mW | tt | 3.2435 | 3.2435 | met on the schematic |
-| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0052016 | % | ss_cold | 0.00048421 | 0.0052016 | met on the schematic |
-| phase margin of the main amplifier loop in the amplify phase | at least 55 | 81.007 | deg | ff_hot | 81.007 | 94.283 | met on the schematic |
-| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 91.705 | deg | ff_hot | 91.705 | 99.584 | met on the schematic |
-| phase margin of the main amplifier's common-mode loop | at least 55 | 119.6 | deg | ss_hot | 119.6 | 124.35 | met on the schematic |
-| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 65.395 | deg | tt | 65.395 | 68.654 | met on the schematic |
-| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 248.13 | uV rms | ff_hot | 201.54 | 248.13 | met on the schematic |
-| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 48.076 | dB | tt sample 1 | 48.076 | 77.759 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14038 | mV | tt sample 2 | 0.0012207 | 0.14038 | met on the schematic |
+| supply power while converting, calibration logic excluded | at most 7 | 3.2294 | mW | tt | 3.2294 | 3.2294 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0014807 | % | ss_hot | 9.677e-05 | 0.0014807 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.431 | deg | ff_hot | 79.431 | 94.631 | met on the schematic |
+| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.045 | deg | ff_hot | 89.045 | 105.17 | met on the schematic |
+| phase margin of the main amplifier's common-mode loop | at least 55 | 112.6 | deg | ss_hot | 112.6 | 119.93 | met on the schematic |
+| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.189 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.7 | 215.31 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.891 | dB | tt sample 9 | 70.891 | 79.092 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
 | largest difference between model and transistor gain error over the trim codes tried | at most 0.02 |  | pp |  |  |  | not measured |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 |  | % |  |  |  | not measured |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 |  | % |  |  |  | not measured |
@@ -65,11 +65,15 @@ From `.ci/run` (`make check`, whole `signoff run signoff/residue.toml`) on a cle
 | violations left by the detailed router | at most 0 |  | violations |  |  |  | not measured |
 | worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.678 | deg | ss_cold | 90.678 | 90.929 | met |
+| phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.636 | deg | ff_hot | 77.636 | 81.215 | met |
 | largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
-| differential output left from a +0.8 V residue after one 48 ns sample phase | at most 0.05 | 0.0089484 | % | ss_cold | 8.5909e-11 | 0.0089484 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V at the end of a clocked run from power-up | at most 10 | 5.9539 | mV | ss_cold | 1.6338 | 5.9539 | met on the schematic |
-| main amplifier's output common mode against 0.9 V at the end of a clocked run from power-up | at most 10 | 4.2034 | mV | ss_hot | 1.1341 | 4.2034 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.273 | mV | ss_hot | 0.0181 | 5.273 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.7974 | mV | ff_hot | 5.0837 | 9.7974 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4299 | mV | tt sample 4 | 1.1515 | 6.4299 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.027 | mV | tt sample 4 | 1.6512 | 13.027 | met on the schematic |
+| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.021428 | % | ss_cold | 2.8438e-07 | 0.021428 | met on the schematic |
 <!-- results end -->
 
 ## Commands
@@ -90,7 +94,36 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-{SIMTIME}
+`.ci/run` on a clean clone of commit e491653, timed with its children by `/usr/bin/time`, took 360 CPU
+minutes (21,515 s user and 109 s system) and 50 minutes of wall time on this 8-core machine. That is well
+over the 150 CPU minutes that CI must stay under to finish inside two hours on a 2-core machine, where it
+would take about 180 minutes. The stage bench alone takes 188 of them: twelve runs (four
+corners and eight mismatch samples) of about 15.7 CPU minutes each, because the co-simulation makes
+ngspice tighten its truncation tolerance and the extracted amplifiers carry every finger as its own device.
+
+Analysis CPU time per bench in that run, from `python3 scripts/bench_cpu.py build/signoff/*/spec` (the time
+that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults are not
+in it):
+
+| Bench | Runs | Analysis CPU (min) |
+|---|---|---|
+| residue/stage | 12 | 188.3 |
+| residue/psrr | 16 | 59.7 |
+| residue/common_mode | 12 | 28.2 |
+| residue/calcomp | 16 | 28.2 |
+| residue/settling | 4 | 20.5 |
+| residue/loops | 4 | 7.4 |
+| ota_main/loops | 4 | 4.1 |
+| residue/subadc_check | 4 | 4.0 |
+| residue/noise | 4 | 1.7 |
+| ota_aux/loops | 4 | 1.6 |
+| residue/replica | 4 | 0.9 |
+| residue/switch | 4 | 0.0 |
+| all | 88 | 344.6 |
+
+The stage runs at `xtrtol = 3`, which took a third fewer time points than the default in a run at tt on
+the extracted cells, with residues within 9.2 uV of a reltol = 1e-4 run (dev runs, recorded in
+`doc/design_notes.rst`). `xtrtol = 7` moved the calibration comparator's decisions and is not used.
 
 ## Tools
 
