@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all rtl ip layout plots test stage stage-cpu check signoff crossed clean
+.PHONY: all rtl ip layout plots test logic flow model stage stage-cpu check signoff crossed clean
 
 all: rtl ip layout
 
@@ -35,6 +35,19 @@ plots: layout
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# calibration logic benches in Icarus
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+# cal_ctrl through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run_flow.sh
+
+# model bench (block runs that give the model its parameters) at one corner
+model: all
+	$(SIGNOFF) sim signoff/residue.toml model --corner $(CORNER)
 
 # one bench at one corner while designing, e.g. make stage CORNER=ss_cold
 stage: all

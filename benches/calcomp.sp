@@ -61,7 +61,8 @@ while step < 8
   * reset restarts the analysis time, so the run reports it before each one
   rusage time
   reset
-  tran 50p 400n
+  * 200 ps steps keep the result within one bracket of a 50 ps run, at a third of the CPU time
+  tran 200p 400n
   meas tran decision find v(cmp) at=390n
   set decision_text = $&decision
   * supply current in the quiet half of a clock, the same in every run because x acts only later

@@ -193,3 +193,59 @@ Longer runs with the extracted cells
    at tt took the same number of time points as on the schematic but about 1.35 times the CPU time, and
    the AC loop bench went from 16 s to 2.5 minutes, so its sweeps now take 10 points a decade from 10 kHz
    to 5 GHz, which moved no margin by more than 0.3 degrees.
+
+CPU time against the CI budget
+   CI must stay under 150 CPU minutes so that a 2-core machine finishes inside two hours, and took 360. The
+   stage bench takes half of it, and its twelve runs (four corners and eight mismatch samples) are fixed by
+   the rows. One run simulates 64.5 clocks of 945 transistors, 352 of them the extracted amplifiers' fingers.
+   About 450 time points a clock are needed, 330 of them within 4 ns of the two clock edges where the clock
+   generator's chains switch, and each point takes about 3.8 Newton iterations. That is about 14 CPU
+   seconds a clock, so the stage alone needs about 180 CPU minutes, and at least 150 if the staircase after
+   calibration were cut to a few levels. Three kinds of change were tried on copies of the sign-off decks at
+   tt, with the residues compared against a reltol = 1e-4 run of the same extracted stage (dev runs):
+
+   ==========================================  ===========  ==============  ===================================
+   Change                                      Time points  Analysis time   Residues against the reference
+   ==========================================  ===========  ==============  ===================================
+   none (gear, xtrtol = 3, the sign-off deck)  29,544       1.00            9.2 uV
+   gear, xtrtol = 5                            24,656       about 0.88      22.2 uV in calibration, 13.7 after
+   trapezoidal, xtrtol = 3                     20,849       0.81            11.5 uV after calibration, one
+                                                                            tracking decision moved
+   trapezoidal, xtrtol = 7                     14,261       0.65            46 uV, a sub-ADC decision moved
+   gear, chgtol = 1e-13                        16,498       0.72            27 uV
+   trapezoidal, chgtol = 1e-13                 12,872       0.63            108 uV
+   ==========================================  ===========  ==============  ===================================
+
+   The trapezoidal rule also made a sub-ADC comparator decide wrongly with 100 mV of overdrive in a PSRR run
+   (sample 9), so it is used nowhere. Device bypass saved 6 %, and a larger iteration limit, slower bench
+   clock edges and a 2 ns step limit saved nothing. Other benches were tried as well. Six pairs of settling
+   periods instead of ten left the start-up in the fast residues at ss_cold (0.0033 % against 0.0001 %), a
+   ripple starting 0.3 us earlier moved the PSRR of sample 9 from 70.9 to 68.0 dB, and KLU made the
+   common-mode bench several times slower, so none of these was kept. The calibration comparator's search
+   now runs with 200 ps steps instead of 50 ps. Of three samples, two ended in the same 8 uV bracket and one
+   in the next lower one (0.027 against 0.035 mV in sample 7), and a run took 45 CPU seconds against 123.
+
+   With these rows and this circuit CI stays near 340 CPU minutes, which is about 170 minutes on two cores.
+   Fewer extracted fingers (wider ones) would save at most about a tenth, and was not tried.
+
+Calibration half a step low under comparator noise
+   The tracking comparisons run half a step above their codes, and the logic latched the rounded mean of the
+   codes. Without noise the walk alternates between the two codes either side of the threshold and the mean
+   rounds to the nearest one. With noise the mean drifts towards the threshold's own code, so the result was
+   floor(x) rather than round(x): in the logic bench's 28 noisy runs (0.75 steps rms) ten ended one step low
+   and one a step high. Each comparison now counts as its code plus its decision, which is the code on the
+   far side of the tested threshold, and the same runs gave three low and seven high, which 28 runs can't
+   tell from no bias at all. The distribution over many seeds comes with the model's noisy calibration.
+   Without noise both rules give the same code in every case of the logic bench's sweep, so the stage's
+   co-simulation, which has no noise, is not moved by the change.
+
+Trim range short at the low capacitance corner
+   The first run of the model bench at every corner gave a trim range of 1.39 % at ff_hot against the
+   1.5 % that the trim must cover, with steps from 0.045 % (ff_hot) to 0.057 % (ss_cold). The kit's MIM
+   model widens every plate by an edge bias that moves by 0.095 um between the cap corners, which changes
+   a 2 um unit by about 9 % and the 9.85 um and 16.28 um plates by 1 to 2 %. The array's weight is a unit
+   over the shunt through a unit bridge, so the step followed the corner nearly twice. The shunt is now 14.46 um
+   (about 430 fF instead of 540 fF), which gave steps of 0.052 % at ff_hot, 0.059 % at tt and 0.066 % at
+   ss_cold and ranges from 1.62 % to 2.03 % (model bench, schematic of trim_coupling, dev runs at the four
+   corners, and 1.62 % to 2.03 % at the seven crossed corners of ``corners/crossed.toml``). Building the
+   shunt and Cf2 from the same unit would remove the spread, and was not tried.

@@ -93,6 +93,16 @@ def generate(requests, folder):
     return paths
 
 
+def mos_request(model, finger, l, nf):
+    params = (("w", round(finger, 3)), ("l", l), ("nf", nf), ("m", 1), ("guard", 1),
+              ("full_metal", 1), ("botc", 0), ("viagl", 100))
+    return "sky130_fd_pr__" + model, params
+
+
+def mim_request(w, l):
+    return "sky130_fd_pr__cap_mim_m3_1", (("w", w), ("l", l))
+
+
 def load(layout, path, name):
     """Copy the generated device (not Magic's wrapper) into layout as cell name."""
     source = db.Layout()
@@ -102,6 +112,17 @@ def load(layout, path, name):
     cell = layout.create_cell(name)
     cell.copy_tree(device)
     return cell
+
+
+def build(layout, requests, folder, prefix=""):
+    """Generate and load every requested device once, and return {unit: cell}."""
+    paths = generate(list(requests.values()), folder)
+    cells = {}
+    for request in requests.values():
+        key = paths[request].stem
+        if key not in cells:
+            cells[key] = load(layout, paths[request], prefix + key)
+    return {unit: cells[paths[request].stem] for unit, request in requests.items()}
 
 
 @dataclass

@@ -2,8 +2,9 @@
 // After reset we wait for the common-mode loops, then binary-search the trim from code 16 with one
 // three-clock comparison per bit (A stores minus full scale, B connects plus full scale, R strobes the
 // latch), and the decision is read at the start of the next comparison so no cycle runs on a stale code.
-// Eight tracking comparisons then step the code up or down by one, and the rounded mean of the codes they
-// ran at is latched as the final trim before done is raised.
+// Eight tracking comparisons then step the code up or down by one. Each counts as its code plus its decision,
+// the code on the far side of the threshold it tested, and the rounded mean of these is latched as the final
+// trim before done is raised, so comparator noise leaves the result centred on the nearest code.
 `timescale 1ns/1ps
 
 module cal_ctrl #(
@@ -30,13 +31,13 @@ module cal_ctrl #(
     logic [2:0] bit_index;
     logic       searching;
     logic [3:0] track_count;
-    logic [7:0] code_sum;
+    logic [8:0] code_sum;
     logic [4:0] code;
 
     logic [4:0] searched_code;
     logic [4:0] stepped_code;
-    logic [7:0] next_sum;
-    logic [7:0] rounded_sum;
+    logic [8:0] next_sum;
+    logic [8:0] rounded_sum;
 
     // decision applied to the code under test
     always_comb begin
@@ -51,8 +52,8 @@ module cal_ctrl #(
         else
             stepped_code = (code == 5'd0) ? code : code - 5'd1;
 
-        next_sum    = code_sum + {3'd0, code};
-        rounded_sum = (next_sum + 8'(TRACK_STEPS / 2)) >> TRACK_SHIFT;
+        next_sum    = code_sum + {4'd0, code} + {8'd0, cmp};
+        rounded_sum = (next_sum + 9'(TRACK_STEPS / 2)) >> TRACK_SHIFT;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -92,7 +93,7 @@ module cal_ctrl #(
                         code_sum    <= next_sum;
                         track_count <= track_count + 4'd1;
                         if (track_count == 4'(TRACK_STEPS - 1)) begin
-                            code  <= rounded_sum[4:0];
+                            code  <= (rounded_sum > 9'd31) ? 5'd31 : rounded_sum[4:0];
                             state <= FINISHED;
                         end
                     end

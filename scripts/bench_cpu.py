@@ -4,6 +4,7 @@
 usage: bench_cpu.py SPEC_FOLDER [SPEC_FOLDER ...]
 
 Every deck ends with `rusage time`, which prints "Total analysis time (seconds) = N" into its run.log.
+A command bench reports no such time and is listed as not timed.
 ngspice restarts that time at every `reset`, so a deck that resets its circuit also reports just before
 each reset, and the reports of one run add up. The time spent reading the netlist is not in that figure.
 """
@@ -35,26 +36,42 @@ def run_seconds(log):
 
 
 def bench_seconds(folder):
-    """{bench: (runs, seconds)} for one sign-off spec folder (SPEC/BENCH/RUN/run.log)."""
+    """{bench: (runs, seconds)} for one sign-off spec folder (SPEC/BENCH/RUN/run.log).
+
+    A command bench leaves command.log instead, with no time of its own, so its seconds are None.
+    """
     folder = pathlib.Path(folder)
     logs = sorted(folder.glob("*/*/run.log"))
-    if not logs:
+    commands = sorted(log for log in folder.glob("*/*/command.log") if not (log.parent / "run.log").exists())
+    if not logs and not commands:
         raise CpuError(f"{folder} holds no run logs")
     result = {}
     for log in logs:
         bench = log.parent.parent.name
         runs, seconds = result.get(bench, (0, 0.0))
+        if seconds is None:
+            raise CpuError(f"{bench} holds both deck and command runs")
         result[bench] = (runs + 1, seconds + run_seconds(log))
+    for log in commands:
+        bench = log.parent.parent.name
+        runs, seconds = result.get(bench, (0, None))
+        if seconds is not None:
+            raise CpuError(f"{bench} holds both deck and command runs")
+        result[bench] = (runs + 1, None)
     return result
 
 
 def table(results):
     lines = ["| Bench | Runs | Analysis CPU (min) |", "|---|---|---|"]
+    timed = {bench: value for bench, value in results.items() if value[1] is not None}
     total = 0.0
-    for bench, (runs, seconds) in sorted(results.items(), key=lambda item: -item[1][1]):
+    for bench, (runs, seconds) in sorted(timed.items(), key=lambda item: -item[1][1]):
         lines.append(f"| {bench} | {runs} | {seconds / 60:.1f} |")
         total += seconds
-    lines.append(f"| all | {sum(runs for runs, _ in results.values())} | {total / 60:.1f} |")
+    lines.append(f"| all decks | {sum(runs for runs, _ in timed.values())} | {total / 60:.1f} |")
+    for bench, (runs, _) in sorted(results.items()):
+        if bench not in timed:
+            lines.append(f"| {bench} | {runs} | not timed (command bench) |")
     return "\n".join(lines)
 
 

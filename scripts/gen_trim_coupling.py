@@ -7,7 +7,10 @@ UNIT = "w=2 l=2"                  # smallest MIM unit, about 9.2 fF
 HALF_UNIT = "w=1.37 l=1.37"       # about 4.6 fF, half of UNIT at typical
 COUPLING_UNIT = "w=9.85 l=9.85"   # 200 fF, the same unit as the flip-around capacitors
 BRIDGE = "w=2 l=2"                # one unit in series to the virtual ground
-SHUNT = "w=16.28 l=16.28"         # about 540 fF, sets the step near 0.2 fF
+# The small units carry the MIM edge bias twice over the shunt and Cf2, so the step moves by about 12 %
+# between the cap corners. 430 fF gives 0.06 % a step at typical and keeps the range above 1.5 % at the
+# low corner.
+SHUNT = "w=14.46 l=14.46"         # about 430 fF
 BITS = 5
 
 

@@ -29,7 +29,7 @@ def test_largest_bench_first_in_either_order(tmp_path):
     second = bench_cpu.table({"b": (1, 600.0), "a": (1, 60.0)}).splitlines()
     assert first == second
     assert first[2].startswith("| b | 1 | 10.0")
-    assert first[-1] == "| all | 2 | 11.0 |"
+    assert first[-1] == "| all decks | 2 | 11.0 |"
 
 
 def test_reports_between_resets_add_up(tmp_path):
@@ -43,3 +43,15 @@ def test_missing_or_garbled_input_fails(tmp_path):
     write_run(tmp_path, "noise", "tt", "Total analysis time (seconds) = \n")
     with pytest.raises(bench_cpu.CpuError):
         bench_cpu.bench_seconds(tmp_path)
+
+
+def test_command_bench_listed_untimed(tmp_path):
+    write_run(tmp_path, "stage", "tt", "Total analysis time (seconds) = 60\n")
+    path = tmp_path / "flow" / "tt"
+    path.mkdir(parents=True)
+    (path / "command.log").write_text("route_violations = 0\n")
+    result = bench_cpu.bench_seconds(tmp_path)
+    assert result["flow"] == (1, None)
+    lines = bench_cpu.table(result).splitlines()
+    assert lines[-2] == "| all decks | 1 | 1.0 |"
+    assert lines[-1] == "| flow | 1 | not timed (command bench) |"

@@ -1,0 +1,93 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+spec = importlib.util.spec_from_file_location("model", ROOT / "benches" / "model.py")
+model = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model)
+
+CF2 = 4e-13
+
+
+def run_output(couplings, feedback=CF2):
+    lines = ["Circuit: coupling network at every trim code", "Doing analysis at TEMP = 27.000000"]
+    lines += [f"coupling {code} {value:.6E} {feedback:.6E}" for code, value in enumerate(couplings)]
+    return "\n".join(lines) + "\n"
+
+
+def even_couplings(step_fraction):
+    # c from 1 - 15.5 steps to 1 + 15.5 steps
+    return [CF2 * (1 + (code - 15.5) * step_fraction) for code in range(32)]
+
+
+def test_even_steps_known_answer():
+    figures = model.trim_figures(model.coupling_ratios(run_output(even_couplings(0.0005))))
+    assert figures["trim_step_min_pct"] == pytest.approx(0.05, rel=1e-4)
+    assert figures["trim_step_max_pct"] == pytest.approx(0.05, rel=1e-4)
+    assert figures["trim_range_pct"] == pytest.approx(1.55, rel=1e-4)
+
+
+def test_ratio_to_cf2_not_absolute():
+    # the same couplings against twice the Cf2 give half the steps
+    figures = model.trim_figures(model.coupling_ratios(run_output(even_couplings(0.0005), feedback=2 * CF2)))
+    assert figures["trim_step_max_pct"] == pytest.approx(0.025, rel=1e-4)
+
+
+@pytest.mark.parametrize("where", [3, 27])
+def test_one_uneven_step_picked_both_ways(where):
+    couplings = even_couplings(0.0005)
+    # a short step at one code and a long one at another, in either order along the codes
+    other = 31 - where
+    for code in range(where + 1, 32):
+        couplings[code] -= CF2 * 0.0003
+    for code in range(other + 1, 32):
+        couplings[code] += CF2 * 0.0004
+    figures = model.trim_figures(model.coupling_ratios(run_output(couplings)))
+    assert figures["trim_step_min_pct"] == pytest.approx(0.02, rel=1e-4)
+    assert figures["trim_step_max_pct"] == pytest.approx(0.09, rel=1e-4)
+
+
+def test_backward_step_is_negative():
+    couplings = even_couplings(0.0005)
+    for code in range(16, 32):
+        couplings[code] -= CF2 * 0.004
+    figures = model.trim_figures(model.coupling_ratios(run_output(couplings)))
+    assert figures["trim_step_min_pct"] == pytest.approx(-0.35, rel=1e-4)
+
+
+def test_missing_code_fails():
+    text = run_output(even_couplings(0.0005)).replace("coupling 7 ", "other 7 ")
+    with pytest.raises(model.MeasurementError, match="codes \\[7\\]"):
+        model.coupling_ratios(text)
+
+
+@pytest.mark.parametrize("line", ["coupling 5 3.9E-13", "coupling 5 nan-ish 4E-13", "coupling five 3.9E-13 4E-13"])
+def test_garbled_line_fails(line):
+    text = run_output(even_couplings(0.0005)) + line + "\n"
+    with pytest.raises(model.MeasurementError):
+        model.coupling_ratios(text)
+
+
+def test_repeated_code_fails():
+    text = run_output(even_couplings(0.0005)) + "coupling 4 3.9E-13 4E-13\n"
+    with pytest.raises(model.MeasurementError, match="twice"):
+        model.coupling_ratios(text)
+
+
+def test_wrong_sign_cf2_fails():
+    with pytest.raises(model.MeasurementError):
+        model.coupling_ratios(run_output(even_couplings(0.0005), feedback=-CF2))
+
+
+def test_empty_run_fails():
+    with pytest.raises(model.MeasurementError):
+        model.coupling_ratios("")
+
+
+def test_missing_environment_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(model.MeasurementError):
+        model.run_coupling(str(tmp_path))

@@ -83,6 +83,9 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | Tests: build, script tests, the whole sign-off, the pending list | `make check` |
 | Drawn cells, `build/gds/ota_main.gds` and `build/gds/ota_aux.gds` | `make layout` |
 | PNG views of the drawn cells in `doc/` | `make plots` |
+| Calibration logic bench and reset test in Icarus | `make logic` |
+| `cal_ctrl` through the stock OpenROAD flow (sky130hd), in `build/flow` | `make flow` |
+| Model bench at one corner (so far the trim steps from the coupling network) | `make model CORNER=tt` |
 | Stage bench at one corner, with its figures | `make stage CORNER=tt` |
 | Block benches at seven crossed corners, outside CI, into `doc/crossed_corners.rst` | `make crossed` |
 | Analysis CPU time per bench of a finished sign-off run | `python3 scripts/bench_cpu.py build/signoff/*/spec` |
@@ -139,8 +142,11 @@ on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that e
 | Folder | Contents |
 | --- | --- |
 | `ip/` | one subcircuit a file; `residue_stage`, `signal_path`, `subadc` and `calcomp` are levels that benches include |
-| `layout/` | the `klayout.db` script that draws both amplifiers, its device helpers, and the PNG script |
+| `layout/` | the `klayout.db` scripts that draw both amplifiers, the device and routing helpers they share, and the PNG script |
 | `rtl/` | `cal_ctrl` and its single-vector wrapper for `d_cosim` |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for `cal_ctrl`, its script and report reader |
+| `model/` | the real-number model; so far the calibration path that the logic bench uses |
+| `tb/` | the self-checking bench of `cal_ctrl` and its reset test, in Icarus |
 | `benches/` | ngspice decks and the Python scripts that measure their waveforms |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
