@@ -1,6 +1,17 @@
 main and auxiliary OTA loop gains, differential and common mode, amplify and sample phases, in the stage network
 .include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/calcomp.sp
+.include $ROOT/ip/ota_main.sp
+.include $ROOT/ip/ota_aux.sp
+.include $ROOT/ip/switch_tg.sp
+.include $ROOT/ip/trim_coupling.sp
+.include $ROOT/ip/route_main.sp
+.include $ROOT/ip/route_aux.sp
+.include $ROOT/ip/calcomp_preamp.sp
+.include $ROOT/ip/strongarm.sp
+.include $ROOT/ip/gate_inv.sp
+.include $ROOT/ip/gate_nand2.sp
+.include $ROOT/ip/gate_nor2.sp
 
 * supplies, bias and references
 vsup vdd 0 {vdd}

@@ -1,4 +1,7 @@
 replica loops of both amplifiers: the main amplifier's servo that sets cmbias, the auxiliary amplifier's cmref replica
+.include $ROOT/ip/ota_main.sp
+.include $ROOT/ip/ota_aux.sp
+.include $ROOT/ip/switch_tg.sp
 
 * supplies, bias and references
 vsup vdd 0 {vdd}
