@@ -225,8 +225,9 @@ CPU time against the CI budget
    now runs with 200 ps steps instead of 50 ps. Of three samples, two ended in the same 8 uV bracket and one
    in the next lower one (0.027 against 0.035 mV in sample 7), and a run took 45 CPU seconds against 123.
 
-   With these rows and this circuit CI stays near 340 CPU minutes, which is about 170 minutes on two cores.
-   Fewer extracted fingers (wider ones) would save at most about a tenth, and was not tried.
+   With these rows and this circuit CI took 390 CPU minutes in the clean-clone run of b432bd2, which would
+   be about 195 minutes on two cores. Fewer extracted fingers (wider ones) would save at most about a
+   tenth, and was not tried.
 
 Calibration half a step low under comparator noise
    The tracking comparisons run half a step above their codes, and the logic latched the rounded mean of the
@@ -249,3 +250,16 @@ Trim range short at the low capacitance corner
    ss_cold and ranges from 1.62 % to 2.03 % (model bench, schematic of trim_coupling, dev runs at the four
    corners, and 1.62 % to 2.03 % at the seven crossed corners of ``corners/crossed.toml``). Building the
    shunt and Cf2 from the same unit would remove the spread, and was not tried.
+
+Calibration one code high at ss_cold
+   In the CI run of b432bd2 the stage at ss_cold latched code 17 with a gain error of -0.076 %, where code 16
+   would have given about -0.011 % (one step is 0.066 % there), so the stretch row is missed at that corner.
+   The trim code through the run shows why. The search ended at 15 and tracking then alternated between 16
+   and 17, so the comparator saw the best code above 16.5 while the conversion puts it near 15.84. The
+   calibration measurement therefore sits at least two thirds of a step, 0.043 % of the span or more, away
+   from the conversion's span at ss_cold. At tt both agree (tracking between 15 and 16, -0.003 % at code
+   16). With the earlier step of 0.057 % the run of e491653 ended at code 16 (-0.0074 %), which bounds the
+   offset then to under 0.036 %, so it grew with the new shunt or lies close to both bounds. Its cause is
+   not found yet. The candidates are the calibration comparator's offset at ss_cold, which the calcomp
+   bench measures only at tt, and the instant at which the comparator takes the auxiliary output against
+   the fall of p2e.

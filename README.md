@@ -11,7 +11,9 @@ weighs the residue span at plus and minus full scale against 2 vref.
 Everything is transistor-level SPICE on the kit's devices (`ip/`), the calibration logic is synthesizable
 SystemVerilog (`rtl/`) that runs inside the ngspice transient through `d_cosim`, and every bench is a plain
 ngspice deck (`benches/`). The core, both amplifiers with their switched-capacitor CMFB, is drawn by a
-`klayout.db` script (`layout/`) and simulated back in the stage as extracted by `signoff`.
+`klayout.db` script (`layout/`) and simulated back in the stage as extracted by `signoff`. The logic also
+has a self-checking Icarus testbench (`tb/`) against the model's calibration path (`model/`), and goes
+through the kit's stock OpenROAD flow (`flow/`).
 
 ## Block diagram
 
@@ -35,45 +37,45 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/readme_table.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit e491653, 50 minutes of wall time and 360 CPU minutes on 8 cores. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells. The noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.4 degrees and the auxiliary loop's at 89.0 degrees at worst (ff_hot, each cell alone extracted). Rows that are not measured stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit b432bd2, 55 minutes of wall time and 390 CPU minutes on 8 cores. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0073788 | % | ss_cold | 0.0011264 | 0.0073788 | met on the schematic |
-| gain error after calibration, worst mismatch sample | at most 0.15 | 0.034247 | % | tt sample 1 | 0.00053075 | 0.034247 | met on the schematic |
-| gain error after calibration, stretch goal | at most 0.05 | 0.0073788 | % | ss_cold | 0.0011264 | 0.0073788 | met on the schematic (stretch) |
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.025309 | % | tt sample 3 | 0.0010895 | 0.025309 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | missed on the schematic (stretch) |
 | clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.030712 | LSB | tt | 0.030712 | 0.030712 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.030712 | LSB | tt | 0.011727 | 0.030712 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033164 | LSB | tt | 0.033164 | 0.033164 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.19687 | LSB | ss_cold | 0.0088419 | 0.19687 | met on the schematic |
 | clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
 | supply power while converting, calibration logic excluded | at most 7 | 3.2294 | mW | tt | 3.2294 | 3.2294 | met on the schematic |
-| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0014807 | % | ss_hot | 9.677e-05 | 0.0014807 | met on the schematic |
-| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.431 | deg | ff_hot | 79.431 | 94.631 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0014794 | % | ss_hot | 0.00011669 | 0.0014794 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.635 | met on the schematic |
 | phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.045 | deg | ff_hot | 89.045 | 105.17 | met on the schematic |
-| phase margin of the main amplifier's common-mode loop | at least 55 | 112.6 | deg | ss_hot | 112.6 | 119.93 | met on the schematic |
-| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.189 | met on the schematic |
-| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.7 | 215.31 | met on the schematic |
-| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.891 | dB | tt sample 9 | 70.891 | 79.092 | met on the schematic |
+| phase margin of the main amplifier's common-mode loop | at least 55 | 112.71 | deg | ss_hot | 112.71 | 120.03 | met on the schematic |
+| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.69 | 215.31 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.09 | dB | tt sample 9 | 70.09 | 78.548 | met on the schematic |
 | residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
 | largest difference between model and transistor gain error over the trim codes tried | at most 0.02 |  | pp |  |  |  | not measured |
-| smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 |  | % |  |  |  | not measured |
-| largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 |  | % |  |  |  | not measured |
-| gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 |  | % |  |  |  | not measured |
+| smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
+| largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
+| gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
 | 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 |  | dB |  |  |  | not measured (stretch) |
-| failed checks of the self-checking bench around the model | at most 0 |  | checks |  |  |  | not measured |
-| outputs that are unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| violations left by the detailed router | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 42.11 | ns | tt | 42.11 | 42.11 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
 | phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.678 | deg | ss_cold | 90.678 | 90.929 | met |
 | phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.636 | deg | ff_hot | 77.636 | 81.215 | met |
 | largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.273 | mV | ss_hot | 0.0181 | 5.273 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.7974 | mV | ff_hot | 5.0837 | 9.7974 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4299 | mV | tt sample 4 | 1.1515 | 6.4299 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.027 | mV | tt sample 4 | 1.6512 | 13.027 | met on the schematic |
-| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.021428 | % | ss_cold | 2.8438e-07 | 0.021428 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2699 | mV | ss_hot | 0.0169 | 5.2699 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.7935 | mV | ff_hot | 5.0762 | 9.7935 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4334 | mV | tt sample 4 | 1.1512 | 6.4334 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.03 | mV | tt sample 4 | 1.6541 | 13.03 | met on the schematic |
+| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.02144 | % | ss_cold | 2.846e-07 | 0.02144 | met on the schematic |
 <!-- results end -->
 
 ## Commands
@@ -97,43 +99,54 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit e491653, timed with its children by `/usr/bin/time`, took 360 CPU
-minutes (21,515 s user and 109 s system) and 50 minutes of wall time on this 8-core machine. That is well
-over the 150 CPU minutes that CI must stay under to finish inside two hours on a 2-core machine, where it
-would take about 180 minutes. The stage bench alone takes 188 of them: twelve runs (four
-corners and eight mismatch samples) of about 15.7 CPU minutes each, because the co-simulation makes
-ngspice tighten its truncation tolerance and the extracted amplifiers carry every finger as its own device.
+`.ci/run` on a clean clone of commit b432bd2, timed with its children by `/usr/bin/time`, took 390 CPU
+minutes (23,273 s user and 130 s system) and 55 minutes of wall time on this 8-core machine. CI must stay
+under 150 CPU minutes to finish well inside two hours on a 2-core machine, where this run would take about
+195 minutes, so the limit is not met and stands in `signoff/pending` (`ci_cpu`). The stage bench alone takes
+223 of them: twelve runs (four corners and eight mismatch samples) of about 18.6 CPU minutes each. One run
+simulates 64.5 clocks of 945 transistors, 352 of them the extracted amplifiers' fingers, at about 450 time
+points a clock, because the co-simulation makes ngspice tighten its truncation tolerance and every clock
+edge starts the clock generator's chains. The numerical settings that were tried, and what each did to the
+residues, are in `doc/design_notes.rst` (CPU time against the CI budget). The stage run at tt took 1,138 s
+of analysis here and 1,108 s in a dev run of the same commit's circuits with one other run beside it, against
+924 s in the CI run of e491653 with the same number of time points (29,550). What moved the cost of a time
+point was not found.
 
 Analysis CPU time per bench in that run, from `python3 scripts/bench_cpu.py build/signoff/*/spec` (the time
 that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults are not
-in it):
+in it, and the command benches report no time of their own):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 188.3 |
-| residue/psrr | 16 | 59.7 |
-| residue/common_mode | 12 | 28.2 |
-| residue/calcomp | 16 | 28.2 |
-| residue/settling | 4 | 20.5 |
-| residue/loops | 4 | 7.4 |
-| ota_main/loops | 4 | 4.1 |
-| residue/subadc_check | 4 | 4.0 |
-| residue/noise | 4 | 1.7 |
-| ota_aux/loops | 4 | 1.6 |
+| residue/stage | 12 | 223.1 |
+| residue/psrr | 16 | 68.7 |
+| residue/common_mode | 12 | 26.5 |
+| residue/settling | 4 | 22.0 |
+| residue/calcomp | 16 | 9.1 |
+| residue/loops | 4 | 7.9 |
+| ota_main/loops | 4 | 4.3 |
+| residue/subadc_check | 4 | 4.1 |
+| residue/noise | 4 | 1.9 |
+| ota_aux/loops | 4 | 1.8 |
 | residue/replica | 4 | 0.9 |
 | residue/switch | 4 | 0.0 |
-| all | 88 | 344.6 |
+| all decks | 88 | 370.2 |
+| residue/flow | 1 | not timed (command bench) |
+| residue/logic | 1 | not timed (command bench) |
+| residue/model | 4 | not timed (command bench) |
 
-The stage runs at `xtrtol = 3`, which took a third fewer time points than the default in a run at tt on
-the extracted cells, with residues within 9.2 uV of a reltol = 1e-4 run (dev runs, recorded in
-`doc/design_notes.rst`). `xtrtol = 7` moved the calibration comparator's decisions and is not used.
+The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with an empty HOME, the model bench about
+10 s a corner and the logic bench about 1 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
+fewer time points than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a
+reltol = 1e-4 run. `xtrtol = 7` and the trapezoidal rule moved comparator decisions and are not used.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`), together with
 ngspice 45 with `d_cosim`, Icarus Verilog 13, Magic and Netgen, KLayout with the `klayout` Python module
-(`$PYTHON_EXE`, by default `/opt/eda/bin/python3`) and the sky130A kit under `$PDK_ROOT`. The layout script takes
-its devices from the kit's own Magic generator. `signoff run` prints one verdict
+(`$PYTHON_EXE`, by default `/opt/eda/bin/python3`), Yosys and OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (by default `/opt/orfs/flow`), and the sky130A kit under `$PDK_ROOT` (by default `/opt/pdk`). The
+layout script takes its devices from the kit's own Magic generator. `signoff run` prints one verdict
 on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -147,9 +160,9 @@ on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that e
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `cal_ctrl`, its script and report reader |
 | `model/` | the real-number model; so far the calibration path that the logic bench uses |
 | `tb/` | the self-checking bench of `cal_ctrl` and its reset test, in Icarus |
-| `benches/` | ngspice decks and the Python scripts that measure their waveforms |
+| `benches/` | ngspice decks, the Python scripts that measure their waveforms, and the model and logic bench commands |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
 | `scripts/` | the generator of `ip/trim_coupling.sp`, the README and crossed-corner tables, the CPU summary |
-| `tests/` | tests of the measurement scripts, and the planted faults (`tests/faults/`) |
+| `tests/` | tests of the measurement scripts with their inputs (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `doc/` | design review, design notes, crossed corners, PNG views of the drawn cells |
