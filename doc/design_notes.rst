@@ -259,7 +259,18 @@ Calibration one code high at ss_cold
    calibration measurement therefore sits at least two thirds of a step, 0.043 % of the span or more, away
    from the conversion's span at ss_cold. At tt both agree (tracking between 15 and 16, -0.003 % at code
    16). With the earlier step of 0.057 % the run of e491653 ended at code 16 (-0.0074 %), which bounds the
-   offset then to under 0.036 %, so it grew with the new shunt or lies close to both bounds. Its cause is
-   not found yet. The candidates are the calibration comparator's offset at ss_cold, which the calcomp
-   bench measures only at tt, and the instant at which the comparator takes the auxiliary output against
-   the fall of p2e.
+   offset then to under 0.036 %, so it grew with the new shunt or lies close to both bounds.
+
+   The network is not the cause. Read from the same waveforms, the spans that CA held during calibration
+   gave +0.022 % at code 15, -0.045 % at code 16 and -0.112 % at code 17, and the live sums before p2e
+   agreed within 0.002 %, yet the comparator decided "larger" at code 16. Its own bench gave an offset of
+   0.066 mV at ss_cold (dev run), far below the 0.7 mV of span that this needs. What differs is the
+   instant of sampling. In cycle A the stored value is set when the top plates open, just after p2e
+   falls, while the outputs are still. In cycle B the top plates float and the value is set when the
+   bottom-plate selects open, which follow p2 through a NAND gate and an inverter. The outputs stay within
+   0.1 mV from the fall of p2e until p2 starts to fall, but at the middle of p2's edge the main output has
+   already jumped by 161 mV at ss_cold (238 mV at tt) and the auxiliary output by a few millivolts, as the
+   network's own p2 switches open. Cycle B therefore takes some of that jump through its switch
+   resistance, and how much depends on the corner. The fix to try first is to open cycle B's bottom
+   plates before p2 falls, in the same order as cycle A (top plates first), and to give the comparator
+   bench the stage's own phase edges instead of its ideal ones.
