@@ -136,7 +136,7 @@ in it, and the command benches report no time of their own):
 | residue/model | 4 | not timed (command bench) |
 
 The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with an empty HOME, the model bench about
-10 s a corner and the logic bench about 1 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
+2 s a corner and the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
 fewer time points than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a
 reltol = 1e-4 run. `xtrtol = 7` and the trapezoidal rule moved comparator decisions and are not used.
 
