@@ -6,18 +6,19 @@ So far it runs the coupling network at all 32 trim codes and prints the trim ste
 
 import math
 import os
+import pathlib
 import re
 import subprocess
 import sys
 import tempfile
 
-CODES = 32
 BITS = 5
+CODES = 2 ** BITS
 FREQUENCY = 1e6
 
-# flip-around capacitor of the auxiliary network, as in ip/signal_path.sp
-CF2_UNIT = "w=9.85 l=9.85"
-CF2_UNITS = 2
+# Cf2 is taken from the signal path itself, so that the ratio follows any change there
+SIGNAL_PATH = pathlib.Path(__file__).resolve().parents[1] / "ip" / "signal_path.sp"
+CF2_LINE = re.compile(r"^xcf2([pn])\S*\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_1\s+.*\S)\s*$", re.M)
 
 DECK = """coupling network at every trim code, amplify phase after calibration
 .include {header}
@@ -72,7 +73,17 @@ class MeasurementError(Exception):
     pass
 
 
-def deck(header, netlist, vdd):
+def cf2_units(text):
+    """Device and size of every Cf2 unit on each side, from the signal path's netlist."""
+    units = {"p": [], "n": []}
+    for side, device in CF2_LINE.findall(text):
+        units[side].append(device)
+    if not units["p"] or sorted(units["p"]) != sorted(units["n"]):
+        raise MeasurementError(f"Cf2 units do not match between the sides: {units}")
+    return units
+
+
+def deck(header, netlist, vdd, units):
     bit_sources = []
     for bit in range(BITS):
         bit_sources.append(f"vt{bit} t{bit} 0 0")
@@ -80,8 +91,8 @@ def deck(header, netlist, vdd):
     bit_ports = " ".join(f"t{bit}" for bit in range(BITS)) + " " + " ".join(f"t{bit}b" for bit in range(BITS))
     cf2 = []
     for side in ("p", "n"):
-        for unit in range(CF2_UNITS):
-            cf2.append(f"xcf2{side}{unit} f{side} h{side} sky130_fd_pr__cap_mim_m3_1 {CF2_UNIT}")
+        for index, device in enumerate(units[side]):
+            cf2.append(f"xcf2{side}{index} f{side} h{side} {device}")
     runs = []
     for code in range(CODES):
         alters = []
@@ -139,9 +150,10 @@ def run_coupling(folder):
     vdd = os.environ.get("SIGNOFF_VDD")
     if not header or not netlist or not vdd:
         raise MeasurementError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set by the sign-off run")
+    units = cf2_units(SIGNAL_PATH.read_text())
     path = os.path.join(folder, "coupling.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, float(vdd)))
+        handle.write(deck(header, netlist, float(vdd), units))
     ran = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     with open(os.path.join(folder, "coupling.log"), "w") as log:
         log.write(ran.stdout + ran.stderr)

@@ -91,3 +91,21 @@ def test_missing_environment_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(model.MeasurementError):
         model.run_coupling(str(tmp_path))
+
+
+def test_cf2_units_from_signal_path():
+    units = model.cf2_units(model.SIGNAL_PATH.read_text())
+    assert units["p"] == ["sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85"] * 2
+    assert units["n"] == units["p"]
+
+
+def test_cf2_units_unequal_sides_fail():
+    text = ("xcf2p0 bf2p gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n"
+            "xcf2n0 bf2n gan sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85\n")
+    with pytest.raises(model.MeasurementError):
+        model.cf2_units(text)
+
+
+def test_cf2_units_missing_fail():
+    with pytest.raises(model.MeasurementError):
+        model.cf2_units("xcs2p0 bs2p gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n")
