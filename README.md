@@ -37,7 +37,7 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/readme_table.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit b432bd2, 55 minutes of wall time and 390 CPU minutes on 8 cores. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Rows that are not measured stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit d539a6c, 57 minutes of wall time and 414 CPU minutes on 8 cores. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,18 +99,20 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit b432bd2, timed with its children by `/usr/bin/time`, took 390 CPU
-minutes (23,273 s user and 130 s system) and 55 minutes of wall time on this 8-core machine. CI must stay
-under 150 CPU minutes to finish well inside two hours on a 2-core machine, where this run would take about
-195 minutes, so the limit is not met and stands in `signoff/pending` (`ci_cpu`). The stage bench alone takes
-223 of them: twelve runs (four corners and eight mismatch samples) of about 18.6 CPU minutes each. One run
-simulates 64.5 clocks of 945 transistors, 352 of them the extracted amplifiers' fingers, at about 450 time
-points a clock, because the co-simulation makes ngspice tighten its truncation tolerance and every clock
-edge starts the clock generator's chains. The numerical settings that were tried, and what each did to the
-residues, are in `doc/design_notes.rst` (CPU time against the CI budget). The stage run at tt took 1,138 s
-of analysis here and 1,108 s in a dev run of the same commit's circuits with one other run beside it, against
-924 s in the CI run of e491653 with the same number of time points (29,550). What moved the cost of a time
-point was not found.
+`.ci/run` on a clean clone of commit d539a6c, with an empty HOME and nothing else running, timed with its
+children by `/usr/bin/time`, took 414 CPU minutes (24,686 s user and 136 s system) and 57 minutes of wall
+time on this 8-core machine. CI must stay under 150 CPU minutes to finish well inside two hours on a 2-core
+machine, where this run would take about 207 minutes, so the limit is not met and stands in
+`signoff/pending` (`ci_cpu`). The stage bench alone takes 241 of them: twelve runs (four corners and eight
+mismatch samples) of about 20 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
+them the extracted amplifiers' fingers, at about 450 time points a clock, because the co-simulation makes
+ngspice tighten its truncation tolerance and every clock edge starts the clock generator's chains. The
+numerical settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU
+time against the CI budget). The circuits of d539a6c are those of b432bd2, whose clean-clone run took 390 CPU
+minutes with the same figures, so the same work varies by about 6 % from run to run on this machine. The
+stage run at tt took 1,138 s of analysis in the run of b432bd2 and 1,108 s in a dev run of the same circuits
+with one other run beside it, against 924 s in the CI run of e491653 with the same number of time points
+(29,550). What moved the cost of a time point was not found.
 
 Analysis CPU time per bench in that run, from `python3 scripts/bench_cpu.py build/signoff/*/spec` (the time
 that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults are not
@@ -118,19 +120,19 @@ in it, and the command benches report no time of their own):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 223.1 |
-| residue/psrr | 16 | 68.7 |
-| residue/common_mode | 12 | 26.5 |
-| residue/settling | 4 | 22.0 |
-| residue/calcomp | 16 | 9.1 |
-| residue/loops | 4 | 7.9 |
-| ota_main/loops | 4 | 4.3 |
+| residue/stage | 12 | 240.5 |
+| residue/psrr | 16 | 60.8 |
+| residue/common_mode | 12 | 31.3 |
+| residue/settling | 4 | 30.9 |
+| residue/loops | 4 | 10.6 |
+| residue/calcomp | 16 | 6.3 |
+| ota_main/loops | 4 | 4.6 |
 | residue/subadc_check | 4 | 4.1 |
-| residue/noise | 4 | 1.9 |
-| ota_aux/loops | 4 | 1.8 |
-| residue/replica | 4 | 0.9 |
+| ota_aux/loops | 4 | 2.1 |
+| residue/noise | 4 | 2.1 |
+| residue/replica | 4 | 0.6 |
 | residue/switch | 4 | 0.0 |
-| all decks | 88 | 370.2 |
+| all decks | 88 | 393.7 |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
 | residue/model | 4 | not timed (command bench) |
@@ -138,7 +140,8 @@ in it, and the command benches report no time of their own):
 The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with an empty HOME, the model bench about
 2 s a corner and the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
 fewer time points than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a
-reltol = 1e-4 run. `xtrtol = 7` and the trapezoidal rule moved comparator decisions and are not used.
+reltol = 1e-4 run (dev runs, recorded in `doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule
+moved comparator decisions and are not used.
 
 ## Tools
 
