@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all rtl ip layout plots test logic flow model stage stage-cpu check signoff crossed clean
+.PHONY: all rtl ip layout plots test logic flow model records datasheet-plots stage stage-cpu check signoff crossed clean
 
 all: rtl ip layout
 
@@ -48,6 +48,25 @@ flow:
 # model bench (block runs that give the model its parameters) at one corner
 model: all
 	$(SIGNOFF) sim signoff/residue.toml model --corner $(CORNER)
+
+# Model records too long for CI, at every corner, from the parameters that the model bench of a finished
+# sign-off run wrote: 1000 noisy calibrations, a long spectrum near Nyquist and a full-scale ramp.
+RUN ?= build/signoff/residue/spec
+MODEL ?= build/records
+RECORD_CORNERS ?= tt ss_cold ss_hot ff_hot
+SEEDS ?= 1000
+records:
+	@mkdir -p $(MODEL); status=0; for corner in $(RECORD_CORNERS); do \
+		$(PYTHON) scripts/model_records.py run $(RUN)/model/$$corner/parameters.txt $(MODEL)/$$corner \
+			--seeds $(SEEDS) > $(MODEL)/$$corner.log || { status=1; cat $(MODEL)/$$corner.log; }; \
+	done; \
+	$(PYTHON) scripts/model_records.py table $(addprefix $(MODEL)/,$(RECORD_CORNERS)) > $(MODEL)/table.md || status=1; \
+	cat $(MODEL)/table.md; exit $$status
+
+# the datasheet's plots in doc/, from a finished sign-off run and the model records
+datasheet-plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib numpy
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) --model $(MODEL) --out doc
 
 # one bench at one corner while designing, e.g. make stage CORNER=ss_cold
 stage: all

@@ -145,6 +145,7 @@ let ti = di/(2 - di)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop_main.txt tdb tph
 let ugf_main = -1
 let ph_main = 1e9
 meas ac ugf_main when tdb=0
@@ -248,6 +249,7 @@ let ti = iy / (1 - iy)
 let tdm = (tv*ti - 1) / (tv + ti + 2)
 let tdm_db = db(tdm)
 let tdm_ph = 180/pi*cph(tdm)
+wrdata loop_aux.txt tdm_db tdm_ph
 let ugf_dm = -1
 let ph_dm = 1e9
 meas ac ugf_dm when tdm_db = 0

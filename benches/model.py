@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block runs at this corner that give the model its parameters.
-
-So far it runs the coupling network at all 32 trim codes and prints the trim steps that it extracts.
-"""
+"""Model bench: block runs at this corner give the model its parameters, and the model runs in Icarus."""
 
 import math
 import os
@@ -11,16 +8,32 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 BITS = 5
 CODES = 2 ** BITS
 FREQUENCY = 1e6
+VREF = 0.8
+AMPLIFY_S = 45e-9
+BOLTZMANN = 1.380649e-23
 
-# Cf2 is taken from the signal path itself, so that the ratio follows any change there
-SIGNAL_PATH = pathlib.Path(__file__).resolve().parents[1] / "ip" / "signal_path.sp"
-CF2_LINE = re.compile(r"^xcf2([pn])\S*\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_1\s+.*\S)\s*$", re.M)
+# trim codes of the fixed-code stage runs; code 16 is the untrimmed stage
+AGREEMENT_CODES = (0, 16, 31)
+UNTRIMMED_CODE = 16
+SINE_SEED = 1
 
-DECK = """coupling network at every trim code, amplify phase after calibration
+# Cf2 and the comparator's input units are taken from the netlists themselves, so that the ratios
+# follow any change there
+SIGNAL_PATH = ROOT / "ip" / "signal_path.sp"
+CALCOMP = ROOT / "ip" / "calcomp.sp"
+CF2_LINE = re.compile(r"^xcf2([pn])\S*\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_1\s+[^$\n]*[^$\s])", re.M)
+COMPARATOR_LINE = re.compile(r"^xc(ma|mb|x)p\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_1\s+[^$\n]*[^$\s])", re.M)
+
+DECK = """coupling network at every trim code, amplify phase, in conversion and in calibration
 .include {header}
 .include {netlist}
 .options rshunt=1e12
@@ -28,7 +41,7 @@ DECK = """coupling network at every trim code, amplify phase after calibration
 vsup vdd 0 {{vdd}}
 vvcm vcm 0 0.9
 
-* amplify phase, conversion, array reset open
+* amplify phase, array reset open
 vp1 p1 0 0
 vp1b p1b 0 {{vdd}}
 vp2 p2 0 {{vdd}}
@@ -53,7 +66,15 @@ vhp hp 0 0.9
 vhn hn 0 0.9
 {cf2}
 
+* one input unit of the calibration comparator, for its sampled noise
+vua ua 0 dc 0.9 ac 1
+vub ub 0 0.9
+{comparator_unit}
+
 .control
+ac lin 1 {frequency} {frequency}
+let unit = imag(i(vub))/(2*pi*{frequency})
+echo "comparator_unit $&unit"
 {runs}
 .endc
 .end
@@ -63,10 +84,67 @@ RUN = """{alters}
 ac lin 1 {frequency} {frequency}
 let coupling = (imag(i(vgp)) - imag(i(vgn)))/(2*pi*{frequency})
 let feedback = (imag(i(vhp)) - imag(i(vhn)))/(2*pi*{frequency})
-echo "coupling {code} $&coupling $&feedback"
+echo "{tag} {code} $&coupling $&feedback"
 """
 
-LINE = re.compile(r"coupling\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# Both differential loops of the loop bench, from the same network and probes, at low frequency and
+# at crossover. The first point sits far below the main loop's dominant pole.
+LOOP_CONTROL = """.control
+set noaskquit
+save drvmp drvmn outmp outmn vzp#branch vzn#branch drvap drvan outap outan vtp#branch vtn#branch
+
+* main loop, voltage then current injection (ac1, ac2)
+alter @vzp[acmag] = 1
+alter @vzn[acmag] = 1
+alter @vzn[acphase] = 180
+ac dec 10 100 5g
+let tv = -(v(drvmp)-v(drvmn))/(v(outmp)-v(outmn))
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+alter @izn[acphase] = 180
+ac dec 10 100 5g
+let di = i(vzp) - i(vzn)
+let ti = di/(2 - di)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let ugf_main = -1
+meas ac ugf_main when tdb=0
+let loop_main = mag(t[0])
+echo "loop_gain_main = $&loop_main"
+echo "ugf_main_hz = $&ugf_main"
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+
+* auxiliary loop, voltage then current injection (ac3, ac4)
+alter @vtp[acmag] = 0.5
+alter @vtn[acmag] = 0.5
+ac dec 10 100 5g
+let vx = v(outap) - v(outan)
+let vy = v(drvap) - v(drvan)
+alter @vtp[acmag] = 0
+alter @vtn[acmag] = 0
+alter @itp[acmag] = 0.5
+alter @itn[acmag] = 0.5
+ac dec 10 100 5g
+let iy = i(vtp) - i(vtn)
+let tv = -ac3.vy / ac3.vx
+let ti = iy / (1 - iy)
+let tdm = (tv*ti - 1) / (tv + ti + 2)
+let tdm_db = db(tdm)
+let ugf_aux = -1
+meas ac ugf_aux when tdm_db = 0
+let loop_aux = mag(tdm[0])
+echo "loop_gain_aux = $&loop_aux"
+echo "ugf_aux_hz = $&ugf_aux"
+rusage time
+.endc
+"""
+
+LINE = re.compile(r"(coupling|coupling_cal)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/ip/(\w+)\.sp\s*$", re.I)
 
 
 class MeasurementError(Exception):
@@ -83,7 +161,15 @@ def cf2_units(text):
     return units
 
 
-def deck(header, netlist, vdd, units):
+def comparator_unit(text):
+    """The device line of the comparator's input units, which must all be alike."""
+    found = dict(COMPARATOR_LINE.findall(text))
+    if sorted(found) != ["ma", "mb", "x"] or len(set(found.values())) != 1:
+        raise MeasurementError(f"the comparator's input units CMa, CMb and CX are not alike: {found}")
+    return found["ma"]
+
+
+def deck(header, netlist, vdd, units, unit):
     bit_sources = []
     for bit in range(BITS):
         bit_sources.append(f"vt{bit} t{bit} 0 0")
@@ -94,38 +180,41 @@ def deck(header, netlist, vdd, units):
         for index, device in enumerate(units[side]):
             cf2.append(f"xcf2{side}{index} f{side} h{side} {device}")
     runs = []
-    for code in range(CODES):
-        alters = []
-        for bit in range(BITS):
-            high = (code >> bit) & 1
-            alters.append(f"alter vt{bit} dc = {vdd if high else 0}")
-            alters.append(f"alter vt{bit}b dc = {0 if high else vdd}")
-        runs.append(RUN.format(alters="\n".join(alters), frequency=f"{FREQUENCY:g}", code=code))
+    for cal, tag in ((0, "coupling"), (1, "coupling_cal")):
+        runs.append(f"alter vcal dc = {vdd if cal else 0}\nalter vcalb dc = {0 if cal else vdd}")
+        for code in range(CODES):
+            alters = []
+            for bit in range(BITS):
+                high = (code >> bit) & 1
+                alters.append(f"alter vt{bit} dc = {vdd if high else 0}")
+                alters.append(f"alter vt{bit}b dc = {0 if high else vdd}")
+            runs.append(RUN.format(alters="\n".join(alters), frequency=f"{FREQUENCY:g}", code=code, tag=tag))
     return DECK.format(header=header, netlist=netlist, bit_sources="\n".join(bit_sources),
-                       bit_ports=bit_ports, cf2="\n".join(cf2), runs="\n".join(runs))
+                       bit_ports=bit_ports, cf2="\n".join(cf2), comparator_unit=f"xcu ua ub {unit}",
+                       frequency=f"{FREQUENCY:g}", runs="\n".join(runs))
 
 
-def coupling_ratios(text):
-    """c = Cc / Cf2 at every code, from the 'coupling CODE CC CF2' lines of the run."""
+def coupling_ratios(text, tag="coupling"):
+    """c = Cc / Cf2 at every code, from the 'TAG CODE CC CF2' lines of the run."""
     ratios = {}
     for line in text.splitlines():
-        if not line.lstrip().startswith("coupling "):
+        if not line.lstrip().startswith(tag + " "):
             continue
         match = LINE.match(line.strip())
         if not match:
             raise MeasurementError(f"garbled line '{line.strip()}'")
         try:
-            code, coupling, feedback = int(match.group(1)), float(match.group(2)), float(match.group(3))
+            code, coupling, feedback = int(match.group(2)), float(match.group(3)), float(match.group(4))
         except ValueError as error:
             raise MeasurementError(f"garbled line '{line.strip()}'") from error
         if code in ratios:
-            raise MeasurementError(f"code {code} twice")
+            raise MeasurementError(f"{tag} code {code} twice")
         if not (feedback > 0 and math.isfinite(coupling)):
-            raise MeasurementError(f"code {code}: coupling {coupling}, Cf2 {feedback}")
+            raise MeasurementError(f"{tag} code {code}: coupling {coupling}, Cf2 {feedback}")
         ratios[code] = coupling / feedback
     missing = [code for code in range(CODES) if code not in ratios]
     if missing:
-        raise MeasurementError(f"no coupling for codes {missing}")
+        raise MeasurementError(f"no {tag} for codes {missing}")
     return [ratios[code] for code in range(CODES)]
 
 
@@ -145,29 +234,193 @@ def trim_figures(ratios):
     }
 
 
-def run_coupling(folder):
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not header or not netlist or not vdd:
-        raise MeasurementError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set by the sign-off run")
-    units = cf2_units(SIGNAL_PATH.read_text())
-    path = os.path.join(folder, "coupling.sp")
+def figures_of(text, names):
+    """The 'name = number' lines of a run for the names asked, each exactly once and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise MeasurementError(f"'{match.group(1)}' printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasurementError(f"garbled line '{line.strip()}'") from error
+        if not math.isfinite(value):
+            raise MeasurementError(f"'{match.group(1)}' is {value}")
+        found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"no line for {', '.join(missing)}")
+    return found
+
+
+def comparator_noise(unit_farad, temperature_c, units=3):
+    """Sampled kT/C of the comparator's summing nodes, referred to the residue span.
+
+    Each summing node holds three input units, and one unit carries the span, so the differential
+    noise of both nodes counts Csum / Cunit times at the residue.
+    """
+    if not unit_farad > 0:
+        raise MeasurementError(f"comparator input unit of {unit_farad} F")
+    total = units * unit_farad
+    kelvin = temperature_c + 273.15
+    return math.sqrt(2 * BOLTZMANN * kelvin * total) / unit_farad
+
+
+def command_deck(source, header, netlist, leaf_cells, control=None):
+    """A committed bench deck made standalone: the corner's header and netlist in place of the leaf cells.
+
+    With control, the deck's own control block is replaced.
+    """
+    lines = source.splitlines()
+    if not lines:
+        raise MeasurementError("empty deck")
+    body = []
+    for line in lines[1:]:
+        match = INCLUDE.match(line)
+        if match and match.group(1) in leaf_cells:
+            continue
+        body.append(line.replace("$ROOT", str(ROOT)))
+    text = "\n".join(body)
+    if control is not None:
+        start, stop = text.find(".control"), text.find(".endc")
+        if start < 0 or stop < start:
+            raise MeasurementError("the deck has no control block to replace")
+        text = text[:start] + control.strip() + text[stop + len(".endc"):]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", text]) + "\n"
+
+
+def leaf_cells(config=ROOT / "signoff" / "residue.toml"):
+    with open(config, "rb") as handle:
+        return set(tomllib.load(handle)["library"]["cells"])
+
+
+def ngspice(folder, name, text):
+    """Run one deck in folder and return its output; an exit code or an error line fails the bench."""
+    path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(header, netlist, float(vdd), units))
+        handle.write(text)
     ran = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    with open(os.path.join(folder, "coupling.log"), "w") as log:
-        log.write(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or re.search(r"^\s*(Error|error:)", ran.stdout + ran.stderr, re.M):
-        raise MeasurementError(f"the coupling run failed (ngspice exit {ran.returncode}), see coupling.log")
-    return coupling_ratios(ran.stdout)
+    output = ran.stdout + ran.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        log.write(output)
+    if ran.returncode != 0 or re.search(r"^\s*(Error|error:)", output, re.M):
+        raise MeasurementError(f"the {name} run failed (ngspice exit {ran.returncode}), see {name}.log")
+    return output
+
+
+def run_coupling(folder, header, netlist, vdd):
+    units = cf2_units(SIGNAL_PATH.read_text())
+    unit = comparator_unit(CALCOMP.read_text())
+    output = ngspice(folder, "coupling", deck(header, netlist, vdd, units, unit))
+    match = re.search(r"^comparator_unit\s+(\S+)\s*$", output, re.M)
+    if not match:
+        raise MeasurementError("no comparator_unit line in the coupling run")
+    return coupling_ratios(output), coupling_ratios(output, "coupling_cal"), float(match.group(1))
+
+
+def run_bench_deck(folder, name, source, header, netlist, cells, names, control=None):
+    text = command_deck((ROOT / "benches" / source).read_text(), header, netlist, cells, control)
+    return figures_of(ngspice(folder, name, text), names)
+
+
+def write_parameters(path, values, coupling, coupling_cal):
+    lines = [f"{name} {value:.10g}" for name, value in values.items()]
+    lines.append("coupling " + " ".join(f"{value:.10g}" for value in coupling))
+    lines.append("coupling_cal " + " ".join(f"{value:.10g}" for value in coupling_cal))
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} must be set by the sign-off run")
+    return {name: os.environ[name] for name in names}
+
+
+def run(folder):
+    import fixed_code
+    import model_run
+
+    env = environment()
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    vdd, temperature = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    logic_high = float(os.environ.get("SIGNOFF_VDD_LOGIC") or vdd)
+    cells = leaf_cells()
+    result = {}
+
+    # coupling network and trim steps
+    coupling, coupling_cal, unit = run_coupling(folder, header, netlist, vdd)
+    result.update(trim_figures(coupling))
+
+    # loops, noise estimate and comparator offset, from the committed benches' networks
+    loops = run_bench_deck(folder, "loops", "loops.sp", header, netlist, cells,
+                           ["loop_gain_main", "ugf_main_hz", "loop_gain_aux", "ugf_aux_hz"], LOOP_CONTROL)
+    noise = run_bench_deck(folder, "noise", "noise.sp", header, netlist, cells, ["input_uv"])
+    calcomp = run_bench_deck(folder, "calcomp", "calcomp.sp", header, netlist, cells, ["offset_signed_mv"])
+
+    # the whole stage at fixed codes: transistor gain errors, adder factor and hold step
+    stage = fixed_code.run(folder, header, netlist, AGREEMENT_CODES)
+    transistor = stage["gain_error_pct"]
+
+    parameters = {
+        "vref": VREF,
+        "ratio_main": 1.0,
+        "ratio_aux": 1.0,
+        "loop_gain_main": loops["loop_gain_main"],
+        "loop_gain_aux": loops["loop_gain_aux"],
+        "ugf_main_hz": loops["ugf_main_hz"],
+        "ugf_aux_hz": loops["ugf_aux_hz"],
+        "amplify_s": AMPLIFY_S,
+        "adder_k": stage["adder_k"],
+        "hold_step_v": stage["hold_step_mv"] * 1e-3,
+        "subadc_low": -VREF / 4,
+        "subadc_high": VREF / 4,
+        # the comparator bench gives the span excess at which the decision turns, the model the shift
+        "comparator_offset_v": -calcomp["offset_signed_mv"] * 1e-3,
+        "comparator_noise_v": comparator_noise(unit, temperature),
+        "input_noise_v": noise["input_uv"] * 1e-6,
+    }
+    parameter_path = os.path.join(folder, "parameters.txt")
+    write_parameters(parameter_path, parameters, coupling, coupling_cal)
+
+    # the model at the same codes, its own calibration, and the pipeline
+    predicted = model_run.gain_errors(parameter_path, AGREEMENT_CODES, folder)
+    result["untrimmed_gain_error_pct"] = transistor[UNTRIMMED_CODE]
+    result["predicted_gain_error_pct"] = predicted[UNTRIMMED_CODE]
+    for code in AGREEMENT_CODES:
+        result[f"transistor_gain_error_code{code}_pct"] = transistor[code]
+        result[f"model_gain_error_code{code}_pct"] = predicted[code]
+    if env["SIGNOFF_CORNER"] == "tt":
+        result["agreement_pp"] = max(abs(predicted[code] - transistor[code]) for code in AGREEMENT_CODES)
+
+    # one noisy calibration, seed 1, then the spectrum at the code it latched
+    seed, code, gain_error, clocks = model_run.calibrate(parameter_path, 1, folder, noise=True)[0]
+    result["model_cal_code"] = code
+    result["model_cal_gain_error_pct"] = gain_error
+    codes = model_run.sine(parameter_path, folder, 4096, SINE_SEED, code)
+    result["sndr_db"] = model_run.sndr(codes)["sndr_db"]
+
+    result["adder_k"] = stage["adder_k"]
+    result["hold_step_mv"] = stage["hold_step_mv"]
+    result["loop_gain_main_db"] = 20 * math.log10(loops["loop_gain_main"])
+    result["loop_gain_aux_db"] = 20 * math.log10(loops["loop_gain_aux"])
+    result["input_noise_uv"] = noise["input_uv"]
+    result["comparator_offset_mv"] = calcomp["offset_signed_mv"]
+    result["comparator_noise_mv"] = parameters["comparator_noise_v"] * 1e3
+    return result
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model_")
     try:
-        figures = trim_figures(run_coupling(folder))
-    except (MeasurementError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        figures = run(folder)
+    except Exception as error:
+        print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

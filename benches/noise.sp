@@ -116,6 +116,7 @@ echo "dac_gain = $&dac_gain"
 * ngspice has no periodic noise analysis, so the amplify-phase share is the .noise across CA,
 * integrated and divided by the stage gain of 2. This is an estimate.
 noise v(res) vrp dec 20 1k 10g 1
+wrdata noise_density.txt noise1.onoise_spectrum
 setplot noise2
 let amplify = onoise_total/2
 set amplifyval = "$&amplify"

@@ -264,13 +264,33 @@ Calibration one code high at ss_cold
    The network is not the cause. Read from the same waveforms, the spans that CA held during calibration
    gave +0.022 % at code 15, -0.045 % at code 16 and -0.112 % at code 17, and the live sums before p2e
    agreed within 0.002 %, yet the comparator decided "larger" at code 16. Its own bench gave an offset of
-   0.066 mV at ss_cold (dev run), far below the 0.7 mV of span that this needs. What differs is the
-   instant of sampling. In cycle A the stored value is set when the top plates open, just after p2e
-   falls, while the outputs are still. In cycle B the top plates float and the value is set when the
-   bottom-plate selects open, which follow p2 through a NAND gate and an inverter. The outputs stay within
-   0.1 mV from the fall of p2e until p2 starts to fall, but at the middle of p2's edge the main output has
-   already jumped by 161 mV at ss_cold (238 mV at tt) and the auxiliary output by a few millivolts, as the
-   network's own p2 switches open. Cycle B therefore takes some of that jump through its switch
-   resistance, and how much depends on the corner. The fix to try first is to open cycle B's bottom
-   plates before p2 falls, in the same order as cycle A (top plates first), and to give the comparator
-   bench the stage's own phase edges instead of its ideal ones.
+   0.066 mV at ss_cold (dev run), far below the 0.7 mV of span that this needs. We first suspected the
+   instant of sampling in cycle B, where the top plates float and the bottom-plate selects open after p2
+   falls, while the main output is already jumping (161 mV at ss_cold and 238 mV at tt at the middle of
+   p2's edge). Reading ``ip/calcomp_preamp.sp`` again rules that out. The preamplifier's last storage
+   capacitors are cut at every fall of p2e, and the latch fires in the p1 that follows cycle B, so the
+   decision is frozen at cycle B's p2e while the outputs are still within 0.1 mV. The cause is therefore
+   still open. Where the comparator bench differs from the stage is that it holds the auxiliary outputs
+   at vcm, so CX never sees the auxiliary span that it weighs in the stage, and that it drives the main
+   outputs from ideal sources through 300 ohm. The next step is to drive CX with the auxiliary span of
+   the stage at ss_cold in the comparator bench and see whether the decision moves by the missing
+   0.7 mV.
+
+Adder factor fitted on calibration conversions
+   The stage bench fits CA's held residue as the live sum plus k vm2 plus a step, over the conversions after
+   start-up. In the calibration conversions vm2 follows the residue, so a small term in proportion to the
+   residue (about -22 uV at full scale) lands in k. The CI run of d539a6c gave k = 0.017 at tt, while the same
+   waveforms fitted with that term give 0.034, and the model bench's fixed-code stage run, whose plus and minus
+   full-scale pairs at codes 0, 16 and 31 keep the term out, gives 0.032 (dev runs). With 0.017 the model
+   missed the transistors by 0.024 pp at code 0. The model therefore takes k from its own fixed-code run.
+   The stage bench's adder_k is printed only and gates nothing, and its fit was left as it is.
+
+Model against the transistors at tt
+   The model bench's first full run at tt (dev run, both amplifiers extracted) gave the model 0.0084 pp below
+   the transistors at code 0, 0.0082 pp at code 16 and 0.0073 pp at code 31, against the limit of 0.02 pp.
+   The difference hardly moves with the code, so the trim, k and the loop gains are not its cause. It is a
+   gain about 0.008 % higher in the transistors than in the equations, which no parameter of the model holds
+   yet. The fixed-code run itself scatters by up to 0.0014 pp at code 0 between blocks of conversions 20
+   clocks apart (timestep scatter at reltol = 1e-3), and its start clock is the stage bench's start-up count
+   plus two, which moved no figure by more than 0.001 pp against conversions 20 clocks later at tt and
+   ss_cold.

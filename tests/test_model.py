@@ -87,10 +87,10 @@ def test_empty_run_fails():
         model.coupling_ratios("")
 
 
-def test_missing_environment_fails(tmp_path, monkeypatch):
+def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(model.MeasurementError):
-        model.run_coupling(str(tmp_path))
+    with pytest.raises(model.MeasurementError, match="SIGNOFF_HEADER"):
+        model.environment()
 
 
 def test_cf2_units_from_signal_path():
@@ -109,3 +109,67 @@ def test_cf2_units_unequal_sides_fail():
 def test_cf2_units_missing_fail():
     with pytest.raises(model.MeasurementError):
         model.cf2_units("xcs2p0 bs2p gap sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85\n")
+
+
+def test_calibration_couplings_read_apart():
+    conversion = even_couplings(0.0005)
+    calibration = [value + CF2 * 0.00025 for value in conversion]
+    text = run_output(conversion) + "".join(
+        f"coupling_cal {code} {value:.6E} {CF2:.6E}\n" for code, value in enumerate(calibration))
+    assert model.coupling_ratios(text)[16] == pytest.approx(1 + 0.5 * 0.0005, rel=1e-6)
+    assert model.coupling_ratios(text, "coupling_cal")[16] == pytest.approx(1 + 0.0005, rel=1e-6)
+
+
+def test_comparator_unit_from_calcomp():
+    assert model.comparator_unit(model.CALCOMP.read_text()) == "sky130_fd_pr__cap_mim_m3_1 w=7 l=7"
+
+
+def test_comparator_units_unlike_fail():
+    text = ("xcmap sp bap sky130_fd_pr__cap_mim_m3_1 w=7 l=7\n"
+            "xcmbp sp bbp sky130_fd_pr__cap_mim_m3_1 w=7 l=7\n"
+            "xcxp sp bxp sky130_fd_pr__cap_mim_m3_1 w=5 l=5\n")
+    with pytest.raises(model.MeasurementError):
+        model.comparator_unit(text)
+
+
+def test_comparator_noise_known_answer():
+    # 100 fF units at 300 K: sqrt(2 k T 300 fF) / 100 fF is about 0.50 mV
+    noise = model.comparator_noise(100e-15, 300 - 273.15)
+    assert noise == pytest.approx(4.985e-4, rel=1e-3)
+    # four times the unit gives half the noise
+    assert model.comparator_noise(400e-15, 300 - 273.15) == pytest.approx(noise / 2, rel=1e-9)
+    with pytest.raises(model.MeasurementError):
+        model.comparator_noise(-1e-15, 27)
+
+
+def test_figures_of_reads_each_name_once():
+    text = "Doing analysis\nloop_gain_main = 1.1e3\nugf_main_hz = 7.1e+07\nother = 3\n"
+    assert model.figures_of(text, ["loop_gain_main", "ugf_main_hz"]) == {
+        "loop_gain_main": 1100.0, "ugf_main_hz": 7.1e7}
+
+
+@pytest.mark.parametrize("text", [
+    "loop_gain_main = 1.1e3\n",
+    "loop_gain_main = 1.1e3\nugf_main_hz = 7.1e7\nugf_main_hz = 7.2e7\n",
+    "loop_gain_main = big\nugf_main_hz = 7.1e7\n",
+    "loop_gain_main = nan\nugf_main_hz = 7.1e7\n",
+])
+def test_figures_of_missing_twice_or_garbled_fails(text):
+    with pytest.raises(model.MeasurementError):
+        model.figures_of(text, ["loop_gain_main", "ugf_main_hz"])
+
+
+def test_command_deck_swaps_leaf_cells_for_the_netlist():
+    source = ("title line\n.include $ROOT/ip/signal_path.sp\n.include $ROOT/ip/ota_main.sp\n"
+              "v1 a 0 1\n.control\nop\n.endc\n.end\n")
+    text = model.command_deck(source, "/h.spice", "/n.spice", {"ota_main"}, control=".control\nac lin 1 1 1\n.endc")
+    lines = text.splitlines()
+    assert lines[:3] == ["title line", ".include /h.spice", ".include /n.spice"]
+    assert f".include {model.ROOT}/ip/signal_path.sp" in lines
+    assert not any("ota_main" in line for line in lines)
+    assert "ac lin 1 1 1" in lines and "op" not in lines
+
+
+def test_command_deck_without_control_block_fails():
+    with pytest.raises(model.MeasurementError):
+        model.command_deck("title\nv1 a 0 1\n.end\n", "/h", "/n", set(), control=".control\n.endc")

@@ -13,7 +13,9 @@ SystemVerilog (`rtl/`) that runs inside the ngspice transient through `d_cosim`,
 ngspice deck (`benches/`). The core, both amplifiers with their switched-capacitor CMFB, is drawn by a
 `klayout.db` script (`layout/`) and simulated back in the stage as extracted by `signoff`. The logic also
 has a self-checking Icarus testbench (`tb/`) against the model's calibration path (`model/`), and goes
-through the kit's stock OpenROAD flow (`flow/`).
+through the kit's stock OpenROAD flow (`flow/`). A real-number SystemVerilog model of the stage (`model/`),
+parameterised at each corner from block runs, drives a 10-bit pipeline with ideal later stages for the
+records that are too long for a transistor run. The datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -36,7 +38,7 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 
 ## Results
 
-<!-- results start: written by scripts/readme_table.py -->
+<!-- results start: written by scripts/doc_tables.py -->
 From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit d539a6c, 57 minutes of wall time and 414 CPU minutes on 8 cores. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Rows that are not measured stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -87,7 +89,10 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | PNG views of the drawn cells in `doc/` | `make plots` |
 | Calibration logic bench and reset test in Icarus | `make logic` |
 | `cal_ctrl` through the stock OpenROAD flow (sky130hd), in `build/flow` | `make flow` |
-| Model bench at one corner (so far the trim steps from the coupling network) | `make model CORNER=tt` |
+| Model bench at one corner (block runs, fixed-code stage run, model in Icarus) | `make model CORNER=tt` |
+| Model records at every corner from a finished sign-off run: 1000 noisy calibrations, long spectrum, ramp, into `build/records` | `make records RUN=build/signoff/residue/spec` |
+| Datasheet plots in `doc/` from a finished sign-off run and the records | `make datasheet-plots` |
+| Tables of a finished run into README.md and the datasheet | `python3 scripts/doc_tables.py` (see its usage) |
 | Stage bench at one corner, with its figures | `make stage CORNER=tt` |
 | Block benches at seven crossed corners, outside CI, into `doc/crossed_corners.rst` | `make crossed` |
 | Analysis CPU time per bench of a finished sign-off run | `python3 scripts/bench_cpu.py build/signoff/*/spec` |
@@ -161,11 +166,11 @@ on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that e
 | `layout/` | the `klayout.db` scripts that draw both amplifiers, the device and routing helpers they share, and the PNG script |
 | `rtl/` | `cal_ctrl` and its single-vector wrapper for `d_cosim` |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for `cal_ctrl`, its script and report reader |
-| `model/` | the real-number model; so far the calibration path that the logic bench uses |
-| `tb/` | the self-checking bench of `cal_ctrl` and its reset test, in Icarus |
+| `model/` | the real-number model of the stage, its parameter reader, the pipeline, and the calibration path that the logic bench uses |
+| `tb/` | the self-checking bench of `cal_ctrl`, its reset test, and the model's gain, calibration, sine and ramp benches, in Icarus |
 | `benches/` | ngspice decks, the Python scripts that measure their waveforms, and the model and logic bench commands |
 | `signoff/` | the configurations, the copy of the locked limits, and the pending list |
 | `corners/` | the crossed-corner configuration, run by `make crossed` outside CI |
-| `scripts/` | the generator of `ip/trim_coupling.sp`, the README and crossed-corner tables, the CPU summary |
+| `scripts/` | the generator of `ip/trim_coupling.sp`, the model runner and records, the spectrum and linearity measurements, the datasheet plots and tables, the crossed-corner table, the CPU summary |
 | `tests/` | tests of the measurement scripts with their inputs (`tests/cases/`), and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes, crossed corners, PNG views of the drawn cells |
+| `doc/` | datasheet and its plots, the model's description, design review, design notes, crossed corners |
