@@ -290,7 +290,9 @@ Model against the transistors at tt
    the transistors at code 0, 0.0082 pp at code 16 and 0.0073 pp at code 31, against the limit of 0.02 pp.
    The difference hardly moves with the code, so the trim, k and the loop gains are not its cause. It is a
    gain about 0.008 % higher in the transistors than in the equations, which no parameter of the model holds
-   yet. The fixed-code run itself scatters by up to 0.0014 pp at code 0 between blocks of conversions 20
+   yet. The clean-clone run of decc66d gave the same 0.0084 pp at tt, and at the other corners, where the
+   comparison gates nothing, the model differed by up to 0.011 pp (ss_cold, code 0), 0.0076 pp (ss_hot) and
+   0.0077 pp (ff_hot). The fixed-code run itself scatters by up to 0.0014 pp at code 0 between blocks of conversions 20
    clocks apart (timestep scatter at reltol = 1e-3), and its start clock is the stage bench's start-up count
    plus two, which moved no figure by more than 0.001 pp against conversions 20 clocks later at tt and
    ss_cold.

@@ -39,7 +39,7 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit d539a6c, 57 minutes of wall time and 414 CPU minutes on 8 cores. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Rows that are not measured stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit decc66d, 68 minutes of wall time and 460 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,11 +59,11 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.69 | 215.31 | met on the schematic |
 | input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.09 | dB | tt sample 9 | 70.09 | 78.548 | met on the schematic |
 | residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
-| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 |  | pp |  |  |  | not measured |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008424 | pp | tt | 0.008424 | 0.008424 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
 | gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
-| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 |  | dB |  |  |  | not measured (stretch) |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.623 | dB | ff_hot | 60.623 | 61.077 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -104,20 +104,18 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit d539a6c, with an empty HOME and nothing else running, timed with its
-children by `/usr/bin/time`, took 414 CPU minutes (24,686 s user and 136 s system) and 57 minutes of wall
+`.ci/run` on a clean clone of commit decc66d, with an empty HOME and nothing else running, timed with its
+children by `/usr/bin/time`, took 460 CPU minutes (27,418 s user and 167 s system) and 68 minutes of wall
 time on this 8-core machine. CI must stay under 150 CPU minutes to finish well inside two hours on a 2-core
-machine, where this run would take about 207 minutes, so the limit is not met and stands in
-`signoff/pending` (`ci_cpu`). The stage bench alone takes 241 of them: twelve runs (four corners and eight
-mismatch samples) of about 20 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
+machine, where this run would take about 230 minutes, so the limit is not met and stands in
+`signoff/pending` (`ci_cpu`). The stage bench alone takes 231 of them: twelve runs (four corners and eight
+mismatch samples) of about 19 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
 them the extracted amplifiers' fingers, at about 450 time points a clock, because the co-simulation makes
 ngspice tighten its truncation tolerance and every clock edge starts the clock generator's chains. The
 numerical settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU
-time against the CI budget). The circuits of d539a6c are those of b432bd2, whose clean-clone run took 390 CPU
-minutes with the same figures, so the same work varies by about 6 % from run to run on this machine. The
-stage run at tt took 1,138 s of analysis in the run of b432bd2 and 1,108 s in a dev run of the same circuits
-with one other run beside it, against 924 s in the CI run of e491653 with the same number of time points
-(29,550). What moved the cost of a time point was not found.
+time against the CI budget). The run before the model bench was added (d539a6c, the same circuits) took 414
+CPU minutes, so the model bench and its planted fault, which reruns it at every corner, account for most
+of the difference.
 
 Analysis CPU time per bench in that run, from `python3 scripts/bench_cpu.py build/signoff/*/spec` (the time
 that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults are not
@@ -125,25 +123,28 @@ in it, and the command benches report no time of their own):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 240.5 |
-| residue/psrr | 16 | 60.8 |
-| residue/common_mode | 12 | 31.3 |
-| residue/settling | 4 | 30.9 |
-| residue/loops | 4 | 10.6 |
-| residue/calcomp | 16 | 6.3 |
-| ota_main/loops | 4 | 4.6 |
-| residue/subadc_check | 4 | 4.1 |
-| ota_aux/loops | 4 | 2.1 |
-| residue/noise | 4 | 2.1 |
-| residue/replica | 4 | 0.6 |
+| residue/stage | 12 | 230.9 |
+| residue/psrr | 16 | 75.7 |
+| residue/common_mode | 12 | 31.6 |
+| residue/settling | 4 | 25.2 |
+| residue/loops | 4 | 8.9 |
+| residue/calcomp | 16 | 7.6 |
+| ota_main/loops | 4 | 6.2 |
+| residue/subadc_check | 4 | 3.9 |
+| residue/noise | 4 | 2.2 |
+| ota_aux/loops | 4 | 1.9 |
+| residue/replica | 4 | 0.9 |
 | residue/switch | 4 | 0.0 |
-| all decks | 88 | 393.7 |
+| all decks | 88 | 395.0 |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
 | residue/model | 4 | not timed (command bench) |
 
-The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with an empty HOME, the model bench about
-2 s a corner and the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
+The model bench's own ngspice runs in the same run, summed from the analysis times in their logs, took 280 s
+at tt, 362 s at ss_cold, 276 s at ss_hot and 324 s at ff_hot, about 21 CPU minutes in all, of which the
+fixed-code stage runs took 191 to 260 s a corner; its Icarus runs take a few seconds. The planted fault in the
+trim array reruns it at every corner. The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with
+an empty HOME and the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
 fewer time points than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a
 reltol = 1e-4 run (dev runs, recorded in `doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule
 moved comparator decisions and are not used.

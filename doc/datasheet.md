@@ -74,6 +74,45 @@ arrays, comparators, clock generator). The noise row is an estimate from .noise 
 ngspice has no periodic noise analysis. The model rows come from the model bench.
 
 <!-- results start: written by scripts/doc_tables.py -->
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit decc66d, 68 minutes of wall time and 460 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.025309 | % | tt sample 3 | 0.0010895 | 0.025309 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | missed on the schematic (stretch) |
+| clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033164 | LSB | tt | 0.033164 | 0.033164 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.19687 | LSB | ss_cold | 0.0088419 | 0.19687 | met on the schematic |
+| clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
+| supply power while converting, calibration logic excluded | at most 7 | 3.2294 | mW | tt | 3.2294 | 3.2294 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0014794 | % | ss_hot | 0.00011669 | 0.0014794 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.635 | met on the schematic |
+| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.045 | deg | ff_hot | 89.045 | 105.17 | met on the schematic |
+| phase margin of the main amplifier's common-mode loop | at least 55 | 112.71 | deg | ss_hot | 112.71 | 120.03 | met on the schematic |
+| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.69 | 215.31 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.09 | dB | tt sample 9 | 70.09 | 78.548 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008424 | pp | tt | 0.008424 | 0.008424 | met on the schematic |
+| smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
+| largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
+| gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.623 | dB | ff_hot | 60.623 | 61.077 | met on the schematic (stretch) |
+| failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 42.11 | ns | tt | 42.11 | 42.11 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
+| phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.678 | deg | ss_cold | 90.678 | 90.929 | met |
+| phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.636 | deg | ff_hot | 77.636 | 81.215 | met |
+| largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
+| wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2699 | mV | ss_hot | 0.0169 | 5.2699 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.7935 | mV | ff_hot | 5.0762 | 9.7935 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4334 | mV | tt sample 4 | 1.1512 | 6.4334 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.03 | mV | tt sample 4 | 1.6541 | 13.03 | met on the schematic |
+| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.02144 | % | ss_cold | 2.846e-07 | 0.02144 | met on the schematic |
 <!-- results end -->
 
 ## Model against transistors
@@ -87,6 +126,16 @@ the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 i
 the model's figure beside it is the product-of-errors prediction.
 
 <!-- model start: written by scripts/doc_tables.py -->
+From the model bench of the clean-clone run of decc66d (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
+
+| Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.0042 | -0.0124 | +0.9593 | +0.9509 | -0.9082 | -0.9155 | 0.0324 | 60.9 | 47.0 | 16 | 60.82 |
+| ss_cold | -0.0089 | -0.0123 | +1.0395 | +1.0505 | -1.0175 | -1.0111 | 0.0210 | 65.1 | 47.9 | 15 | 61.08 |
+| ss_hot | -0.0049 | -0.0125 | +1.0621 | +1.0556 | -1.0077 | -1.0148 | 0.0280 | 58.5 | 44.3 | 15 | 60.83 |
+| ff_hot | +0.0039 | +0.0021 | +0.8605 | +0.8528 | -0.7992 | -0.7955 | 0.0317 | 44.2 | 45.0 | 16 | 60.62 |
+
+Agreement at tt, the largest difference over codes 0, 16 and 31: 0.0084 pp.
 <!-- model end -->
 
 ## Records from the model
@@ -97,15 +146,68 @@ coherent sine near Nyquist (-0.5 dBFS), and a full-scale ramp with 256 samples i
 that most seeds latched. The gain error limit is 0.15 % (stretch 0.05 %) and the SNDR stretch is 58 dB.
 
 <!-- records start: written by scripts/doc_tables.py -->
+From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of decc66d (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
+
+| Corner | Seeds | Latched codes (seeds) | Nearest code | Mean gain error (%) | Sigma (%) | Worst (%) | Seeds over 0.15 % | Seeds over 0.05 % | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 14 (1), 15 (259), 16 (727), 17 (13) | 16 | 0.0026 | 0.0279 | 0.1080 | 0 | 14 | 60.81 | 86.0 | 0.074 | 0.080 |
+| ss_cold | 1000 | 15 (76), 16 (913), 17 (11) | 16 | -0.0079 | 0.0191 | 0.0787 | 0 | 87 | 61.08 | 85.1 | 0.082 | 0.063 |
+| ss_hot | 1000 | 15 (190), 16 (797), 17 (13) | 16 | -0.0006 | 0.0277 | 0.0791 | 0 | 203 | 60.82 | 85.9 | 0.074 | 0.080 |
+| ff_hot | 1000 | 14 (12), 15 (410), 16 (557), 17 (21) | 16 | 0.0240 | 0.0295 | 0.1083 | 0 | 443 | 60.57 | 87.1 | 0.078 | 0.065 |
 <!-- records end -->
+
+No seed at any corner ends above the gain error limit of 0.15 %. The stretch goal of 0.05 % is missed in 14
+(tt) to 443 (ff_hot) of the 1000 seeds, because one trim step (0.052 % at ff_hot to 0.065 % at ss_cold) is
+about the stretch goal itself, and the comparator and stage noise move the latched code by one from the
+nearest code in 9 % (ss_cold) to 44 % (ff_hot) of the seeds. The model's noisy calibrations centre on code 16
+at every corner, while the transistor stage latched code 17 at ss_cold, which the model does not reproduce
+(`doc/design_notes.rst`, Calibration one code high at ss_cold).
 
 ## Curves
 
 The plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run and the
 model records named below.
 
-<!-- curves start -->
-<!-- curves end -->
+The sign-off run is the clean-clone run of decc66d (`.ci/run`), and the model records were made by `make records` from its
+model bench. Every transistor curve is at the four corners with both amplifiers extracted from their layouts
+and the other blocks as schematics.
+
+![Residue transfer](residue_transfer.png)
+
+Held residue over the stage bench's input staircase after calibration, against the ideal 2 vin - d vref, and
+each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.197 LSB at
+ss_cold and 0.033 LSB at tt (stage bench, the clean-clone run of decc66d).
+
+![Settling](settling.png)
+
+Residue through the 45 ns amplify phase after a full-scale step of either sign, and its error against the
+residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of decc66d).
+
+![Loop gains](loop_gains.png)
+
+Magnitude and phase of the main and auxiliary differential loop gains in the amplify phase (loop bench,
+the clean-clone run of decc66d).
+
+![Noise density](noise_density.png)
+
+Noise density of the residue across the adder capacitors in the amplify phase, and referred to the input by
+the stage gain of 2. This is an estimate from .noise, because ngspice has no periodic noise analysis, and the
+sampled kT/C is not in it (noise bench, the clean-clone run of decc66d).
+
+![Calibration](calibration.png)
+
+Trim code and done against clocks after reset release, through calibration and the staircase that follows.
+Calibration ends at code 16 at tt, ss_hot and ff_hot, and at code 17 at ss_cold (stage bench, the clean-clone run of decc66d).
+
+![Spectrum](spectrum.png)
+
+Output spectrum of the pipeline in dBFS for a coherent sine of 32,635 cycles in 65,536 samples at 10 MS/s
+(4.98 MHz, -0.5 dBFS), with the stage's estimated noise, at the code that most seeds latched. This comes from
+the model (`make records`, parameters from the clean-clone run of decc66d).
+
+![Main amplifier layout](ota_main_layout.png) ![Auxiliary amplifier layout](ota_aux_layout.png)
+
+The drawn cells, ota_main and ota_aux with their switched-capacitor CMFB, from `make plots`.
 
 ## Calibration logic
 
