@@ -270,11 +270,14 @@ Calibration one code high at ss_cold
    p2's edge). Reading ``ip/calcomp_preamp.sp`` again rules that out. The preamplifier's last storage
    capacitors are cut at every fall of p2e, and the latch fires in the p1 that follows cycle B, so the
    decision is frozen at cycle B's p2e while the outputs are still within 0.1 mV. The cause is therefore
-   still open. Where the comparator bench differs from the stage is that it holds the auxiliary outputs
-   at vcm, so CX never sees the auxiliary span that it weighs in the stage, and that it drives the main
-   outputs from ideal sources through 300 ohm. The next step is to drive CX with the auxiliary span of
-   the stage at ss_cold in the comparator bench and see whether the decision moves by the missing
-   0.7 mV.
+   still open. Two candidates were read off waveforms of the clean-clone run of decc66d and ruled out. The
+   auxiliary outputs at code 16 and ss_cold swing only +0.31 and -0.33 mV at plus and minus full scale
+   (model bench's fixed-code run), so even a grossly wrong weight on CX could not move the decision by
+   0.7 mV. The reference difference at every fall of p2e in the stage run at ss_cold is 0.79953 V during
+   calibration and during the staircase alike, so the comparator's 2 vref does not droop. What is left is
+   the comparator in the stage's own surroundings (its main outputs from the amplifier instead of ideal
+   sources through 300 ohm, the phases from clockgen, the controls through the p1 latches). The next step
+   is to drive the comparator bench with the stage's recorded waveforms at ss_cold.
 
 Adder factor fitted on calibration conversions
    The stage bench fits CA's held residue as the live sum plus k vm2 plus a step, over the conversions after
