@@ -16,9 +16,10 @@ import stage_post  # noqa: E402
 from stage_post import MeasurementError  # noqa: E402
 
 TEMPLATE = HERE / "fixed_code.sp"
-DECK = "fixed_code.sp"
-LOG = "fixed_code.log"
-WAVEFORMS = "fixed_code.txt"
+NAME = "fixed_code"
+DECK = f"{NAME}.sp"
+LOG = f"{NAME}.log"
+WAVEFORMS = f"{NAME}.txt"
 
 CODES = (16, 0, 31)
 BITS = 5
@@ -45,7 +46,7 @@ HALF_SCALE = stage_post.FULL_SCALE / 4
 FULL_SCALE_TOLERANCE = 1e-3
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|\berror:|timestep too small|simulation\(s\) aborted|"
-                        r"unable to open", re.I)
+                        r"unable to open|(?-i:^\s*Error)", re.I)
 CPU_LINE = re.compile(r"Total analysis time \(seconds\)\s*=\s*(\S+)")
 
 
@@ -182,10 +183,6 @@ def full_scale_conversions(data, supply, logic_high, start=0.0, stop=math.inf):
     return chosen
 
 
-def ideal(conversion):
-    return 2 * conversion["vin"] - conversion["code"] * conversion["vref"]
-
-
 def gain_errors(chosen):
     """Signed gain error in % at each trim code, from its residues at plus and minus full scale."""
     pairs = {}
@@ -201,9 +198,7 @@ def gain_errors(chosen):
     for code, slot in sorted(pairs.items()):
         if set(slot) != {1, -1}:
             raise MeasurementError(f"code {code} lacks its conversion at {'minus' if 1 in slot else 'plus'} full scale")
-        high, low = slot[1], slot[-1]
-        span = high["residue"] - low["residue"]
-        errors[code] = float(100 * (span / (ideal(high) - ideal(low)) - 1))
+        errors[code] = float(100 * stage_post.span_gain_error(slot[1], slot[-1]))
     return errors
 
 
@@ -220,22 +215,30 @@ def analysis_seconds(text):
     return float(found[-1]) if found else math.nan
 
 
+def ngspice(folder, name, text):
+    """Write NAME.sp into folder and run ngspice there; the log's text comes back. A non-zero exit or an
+    error line in the log fails the run."""
+    folder = pathlib.Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    ran = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True, cwd=folder)
+    output = ran.stdout + ran.stderr
+    log = folder / f"{name}.log"
+    log.write_text(output)
+    if ran.returncode != 0:
+        raise MeasurementError(f"ngspice exit {ran.returncode}, see {log}")
+    errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise MeasurementError(f"ngspice: '{errors[0]}', see {log}")
+    return output
+
+
 def simulate(folder, header, netlist, codes, starts=None, options=OPTIONS):
     """Write the deck into folder and run ngspice there; the log's text comes back."""
     folder = pathlib.Path(folder)
-    path = folder / DECK
-    path.write_text(deck(header, netlist, ROOT, codes, starts, options))
     waveforms = folder / WAVEFORMS
     if waveforms.exists():
         waveforms.unlink()
-    ran = subprocess.run(["ngspice", "-b", DECK], capture_output=True, text=True, cwd=folder)
-    text = ran.stdout + ran.stderr
-    (folder / LOG).write_text(text)
-    if ran.returncode != 0:
-        raise MeasurementError(f"ngspice exit {ran.returncode}, see {folder / LOG}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise MeasurementError(f"ngspice: '{errors[0]}', see {folder / LOG}")
+    text = ngspice(folder, NAME, deck(header, netlist, ROOT, codes, starts, options))
     if not waveforms.exists():
         raise MeasurementError(f"ngspice wrote no {waveforms}")
     return text

@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -13,6 +12,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import fixed_code  # noqa: E402
+import model_run  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
@@ -298,17 +299,11 @@ def leaf_cells(config=ROOT / "signoff" / "residue.toml"):
 
 
 def ngspice(folder, name, text):
-    """Run one deck in folder and return its output; an exit code or an error line fails the bench."""
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    ran = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    output = ran.stdout + ran.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        log.write(output)
-    if ran.returncode != 0 or re.search(r"^\s*(Error|error:)", output, re.M):
-        raise MeasurementError(f"the {name} run failed (ngspice exit {ran.returncode}), see {name}.log")
-    return output
+    """Run one deck in folder and return its output, failing on an exit code or an error line."""
+    try:
+        return fixed_code.ngspice(folder, name, text)
+    except fixed_code.MeasurementError as error:
+        raise MeasurementError(f"the {name} run failed: {error}") from error
 
 
 def run_coupling(folder, header, netlist, vdd):
@@ -343,9 +338,6 @@ def environment():
 
 
 def run(folder):
-    import fixed_code
-    import model_run
-
     env = environment()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     vdd, temperature = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
@@ -364,7 +356,7 @@ def run(folder):
     calcomp = run_bench_deck(folder, "calcomp", "calcomp.sp", header, netlist, cells, ["offset_signed_mv"])
 
     # the whole stage at fixed codes: transistor gain errors, adder factor and hold step
-    stage = fixed_code.run(folder, header, netlist, AGREEMENT_CODES)
+    stage = fixed_code.run(folder, header, netlist, AGREEMENT_CODES, vdd, logic_high, env["SIGNOFF_CORNER"])
     transistor = stage["gain_error_pct"]
 
     parameters = {

@@ -129,6 +129,15 @@ def calibration_clocks(data, clock_edges, logic_high):
     return int(np.count_nonzero((clock_edges > releases[0]) & (clock_edges < dones[0]))), dones[0]
 
 
+def ideal(conversion):
+    return 2 * conversion["vin"] - conversion["code"] * conversion["vref"]
+
+
+def span_gain_error(high, low):
+    """Held span of two conversions against their ideal span, less one."""
+    return (high["residue"] - low["residue"]) / (ideal(high) - ideal(low)) - 1
+
+
 def staircase_figures(converted, after):
     steps = [c for c in converted if c["edge"] - 55e-9 > after and abs(c["vin"]) > 1e-6]
     if len(steps) < 9:
@@ -138,9 +147,7 @@ def staircase_figures(converted, after):
     if not plus or not minus:
         raise MeasurementError("staircase lacks a conversion at plus or minus full scale")
     high, low = plus[0], minus[0]
-    ideal = lambda c: 2 * c["vin"] - c["code"] * c["vref"]
-    span = high["residue"] - low["residue"]
-    gain_error = span / (ideal(high) - ideal(low)) - 1
+    gain_error = span_gain_error(high, low)
     errors = np.array([c["residue"] - ideal(c) for c in steps])
     offset = errors.mean()
     worst = np.max(np.abs(errors - offset))

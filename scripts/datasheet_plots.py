@@ -135,7 +135,7 @@ def stage_levels(path, high):
     clock_edges, converted = stage_post.conversions(data, high)
     cal_clocks, done_time = stage_post.calibration_clocks(data, clock_edges, high)
     figures, steps = stage_post.staircase_figures(converted, done_time)
-    ideal = np.array([2 * step["vin"] - step["code"] * step["vref"] for step in steps])
+    ideal = np.array([stage_post.ideal(step) for step in steps])
     held = np.array([step["residue"] for step in steps])
     errors = held - ideal
     return {
