@@ -39,7 +39,7 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit decc66d, 68 minutes of wall time and 460 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit cad8463, 61 minutes of wall time and 404 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,18 +104,20 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit decc66d, with an empty HOME and nothing else running, timed with its
-children by `/usr/bin/time`, took 460 CPU minutes (27,418 s user and 167 s system) and 68 minutes of wall
+`.ci/run` on a clean clone of commit cad8463, with an empty HOME and nothing else running, timed with its
+children by `/usr/bin/time`, took 404 CPU minutes (24,096 s user and 147 s system) and 61 minutes of wall
 time on this 8-core machine. CI must stay under 150 CPU minutes to finish well inside two hours on a 2-core
-machine, where this run would take about 230 minutes, so the limit is not met and stands in
-`signoff/pending` (`ci_cpu`). The stage bench alone takes 231 of them: twelve runs (four corners and eight
-mismatch samples) of about 19 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
-them the extracted amplifiers' fingers, at about 450 time points a clock, because the co-simulation makes
+machine, where this run would take about 202 minutes, so the limit is not met and stands in
+`signoff/pending` (`ci_cpu`). The stage bench alone takes 202 of them: twelve runs (four corners and eight
+mismatch samples) of about 17 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
+them the extracted amplifiers' fingers, at about 450 time points a clock (29,550 in the stage run at tt
+of b432bd2, `doc/design_notes.rst`), because the co-simulation makes
 ngspice tighten its truncation tolerance and every clock edge starts the clock generator's chains. The
 numerical settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU
-time against the CI budget). The run before the model bench was added (d539a6c, the same circuits) took 414
-CPU minutes, so the model bench and its planted fault, which reruns it at every corner, account for most
-of the difference.
+time against the CI budget). The same work has varied by more than 10 % from run to run on this machine: the
+clean-clone run of decc66d, whose benches differ from cad8463 only in code that gives the same figures, took
+460 CPU minutes, with 231 in the stage bench, and the run of d539a6c, before the model bench was added,
+took 414.
 
 Analysis CPU time per bench in that run, from `python3 scripts/bench_cpu.py build/signoff/*/spec` (the time
 that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults are not
@@ -123,26 +125,26 @@ in it, and the command benches report no time of their own):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 230.9 |
-| residue/psrr | 16 | 75.7 |
-| residue/common_mode | 12 | 31.6 |
-| residue/settling | 4 | 25.2 |
-| residue/loops | 4 | 8.9 |
-| residue/calcomp | 16 | 7.6 |
-| ota_main/loops | 4 | 6.2 |
-| residue/subadc_check | 4 | 3.9 |
-| residue/noise | 4 | 2.2 |
-| ota_aux/loops | 4 | 1.9 |
-| residue/replica | 4 | 0.9 |
+| residue/stage | 12 | 202.4 |
+| residue/psrr | 16 | 66.1 |
+| residue/common_mode | 12 | 28.5 |
+| residue/settling | 4 | 19.6 |
+| residue/calcomp | 16 | 7.9 |
+| residue/loops | 4 | 7.0 |
+| ota_main/loops | 4 | 3.7 |
+| residue/subadc_check | 4 | 3.0 |
+| residue/noise | 4 | 1.7 |
+| ota_aux/loops | 4 | 1.6 |
+| residue/replica | 4 | 0.8 |
 | residue/switch | 4 | 0.0 |
-| all decks | 88 | 395.0 |
+| all decks | 88 | 342.4 |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
 | residue/model | 4 | not timed (command bench) |
 
-The model bench's own ngspice runs in the same run, summed from the analysis times in their logs, took 280 s
-at tt, 362 s at ss_cold, 276 s at ss_hot and 324 s at ff_hot, about 21 CPU minutes in all, of which the
-fixed-code stage runs took 191 to 260 s a corner; its Icarus runs take a few seconds. The planted fault in the
+The model bench's own ngspice runs in the same run, summed from the analysis times in their logs, took 233 s
+at tt, 296 s at ss_cold, 235 s at ss_hot and 299 s at ff_hot, about 18 CPU minutes in all, of which the
+fixed-code stage runs took 169 to 219 s a corner; its Icarus runs take a few seconds. The planted fault in the
 trim array reruns it at every corner. The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with
 an empty HOME and the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
 fewer time points than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a

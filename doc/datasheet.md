@@ -74,7 +74,7 @@ arrays, comparators, clock generator). The noise row is an estimate from .noise 
 ngspice has no periodic noise analysis. The model rows come from the model bench.
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit decc66d, 68 minutes of wall time and 460 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit cad8463, 61 minutes of wall time and 404 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 i
 the model's figure beside it is the product-of-errors prediction.
 
 <!-- model start: written by scripts/doc_tables.py -->
-From the model bench of the clean-clone run of decc66d (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
+From the model bench of the clean-clone run of cad8463 (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
 
 | Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ coherent sine near Nyquist (-0.5 dBFS), and a full-scale ramp with 256 samples i
 that most seeds latched. The gain error limit is 0.15 % (stretch 0.05 %) and the SNDR stretch is 58 dB.
 
 <!-- records start: written by scripts/doc_tables.py -->
-From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of decc66d (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
+From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of cad8463 (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
 
 | Corner | Seeds | Latched codes (seeds) | Nearest code | Mean gain error (%) | Sigma (%) | Worst (%) | Seeds over 0.15 % | Seeds over 0.05 % | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -168,7 +168,7 @@ at every corner, while the transistor stage latched code 17 at ss_cold, which th
 The plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run and the
 model records named below.
 
-The sign-off run is the clean-clone run of decc66d (`.ci/run`), and the model records were made by `make records` from its
+The sign-off run is the clean-clone run of cad8463 (`.ci/run`), and the model records were made by `make records` from its
 model bench. Every transistor curve is at the four corners with both amplifiers extracted from their layouts
 and the other blocks as schematics.
 
@@ -176,34 +176,34 @@ and the other blocks as schematics.
 
 Held residue over the stage bench's input staircase after calibration, against the ideal 2 vin - d vref, and
 each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.197 LSB at
-ss_cold and 0.033 LSB at tt (stage bench, the clean-clone run of decc66d).
+ss_cold and 0.033 LSB at tt (stage bench, the clean-clone run of cad8463).
 
 ![Settling](settling.png)
 
 Residue through the 45 ns amplify phase after a full-scale step of either sign, and its error against the
-residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of decc66d).
+residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of cad8463).
 
 ![Loop gains](loop_gains.png)
 
 Magnitude and phase of the main and auxiliary differential loop gains in the amplify phase (loop bench,
-the clean-clone run of decc66d).
+the clean-clone run of cad8463).
 
 ![Noise density](noise_density.png)
 
 Noise density of the residue across the adder capacitors in the amplify phase, and referred to the input by
 the stage gain of 2. This is an estimate from .noise, because ngspice has no periodic noise analysis, and the
-sampled kT/C is not in it (noise bench, the clean-clone run of decc66d).
+sampled kT/C is not in it (noise bench, the clean-clone run of cad8463).
 
 ![Calibration](calibration.png)
 
 Trim code and done against clocks after reset release, through calibration and the staircase that follows.
-Calibration ends at code 16 at tt, ss_hot and ff_hot, and at code 17 at ss_cold (stage bench, the clean-clone run of decc66d).
+Calibration ends at code 16 at tt, ss_hot and ff_hot, and at code 17 at ss_cold (stage bench, the clean-clone run of cad8463).
 
 ![Spectrum](spectrum.png)
 
 Output spectrum of the pipeline in dBFS for a coherent sine of 32,635 cycles in 65,536 samples at 10 MS/s
 (4.98 MHz, -0.5 dBFS), with the stage's estimated noise, at the code that most seeds latched. This comes from
-the model (`make records`, parameters from the clean-clone run of decc66d).
+the model (`make records`, parameters from the clean-clone run of cad8463).
 
 ![Main amplifier layout](ota_main_layout.png) ![Auxiliary amplifier layout](ota_aux_layout.png)
 
