@@ -110,8 +110,8 @@ time on this 8-core machine. CI must stay under 150 CPU minutes to finish well i
 machine, where this run would take about 202 minutes, so the limit is not met and stands in
 `signoff/pending` (`ci_cpu`). The stage bench alone takes 202 of them: twelve runs (four corners and eight
 mismatch samples) of about 17 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
-them the extracted amplifiers' fingers, at about 450 time points a clock (29,550 in the stage run at tt
-of b432bd2, `doc/design_notes.rst`), because the co-simulation makes
+them the extracted amplifiers' fingers, at about 450 time points a clock (`doc/design_notes.rst`, CPU time
+against the CI budget, from dev runs), because the co-simulation makes
 ngspice tighten its truncation tolerance and every clock edge starts the clock generator's chains. The
 numerical settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU
 time against the CI budget). The same work has varied by more than 10 % from run to run on this machine: the
