@@ -207,7 +207,7 @@ def figures(path, supply, logic_high, start=0.0, stop=math.inf):
     chosen = full_scale_conversions(data, supply, logic_high, start, stop)
     adder = stage_post.adder_figures(chosen, -math.inf)
     return {"gain_error_pct": gain_errors(chosen), "adder_k": float(adder["adder_k"]),
-            "hold_step_mv": float(adder["hold_step_mv"])}
+            "hold_step_mv": float(adder["hold_step_mv"]), "adder_residue_uv": float(adder["adder_residue_uv"])}
 
 
 def analysis_seconds(text):
@@ -268,6 +268,7 @@ def named(result, prefix=""):
     lines = [f"{prefix}gain_error_code{code}_pct = {value:.6g}" for code, value in result["gain_error_pct"].items()]
     lines.append(f"{prefix}adder_k = {result['adder_k']:.6g}")
     lines.append(f"{prefix}hold_step_mv = {result['hold_step_mv']:.6g}")
+    lines.append(f"{prefix}adder_residue_uv = {result['adder_residue_uv']:.6g}")
     return lines
 
 

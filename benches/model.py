@@ -20,6 +20,7 @@ CODES = 2 ** BITS
 FREQUENCY = 1e6
 VREF = 0.8
 AMPLIFY_S = 45e-9
+CLOCK_S = 100e-9
 BOLTZMANN = 1.380649e-23
 
 # trim codes of the fixed-code stage runs; code 16 is the untrimmed stage
@@ -260,7 +261,7 @@ def figures_of(text, names):
 def comparator_noise(unit_farad, temperature_c, units=3):
     """Sampled kT/C of the comparator's summing nodes, referred to the residue span.
 
-    Each summing node holds three input units, and one unit carries the span, so the differential
+    Each summing node holds about three input units, and one unit carries the span, so the differential
     noise of both nodes counts Csum / Cunit times at the residue.
     """
     if not unit_farad > 0:
@@ -268,6 +269,59 @@ def comparator_noise(unit_farad, temperature_c, units=3):
     total = units * unit_farad
     kelvin = temperature_c + 273.15
     return math.sqrt(2 * BOLTZMANN * kelvin * total) / unit_farad
+
+
+def read_spectrum(path):
+    """Frequency and noise density columns that ngspice's wrdata wrote."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    frequency, density = [], []
+    for row in rows:
+        try:
+            if len(row) != 2:
+                raise ValueError(f"{len(row)} columns")
+            values = float(row[0]), float(row[1])
+        except ValueError as error:
+            raise MeasurementError(f"garbled line '{' '.join(row)}' in {path}") from error
+        frequency.append(values[0])
+        density.append(values[1])
+    return frequency, density
+
+
+def sampled_difference_rms(frequency, density, interval):
+    """Rms of the difference of one noise at two instants interval apart, from its density (V/rtHz).
+
+    Storing in cycle A and comparing in cycle B weighs the power density by 2 (1 - cos 2 pi f T).
+    """
+    if len(frequency) < 2 or len(frequency) != len(density):
+        raise MeasurementError(f"{len(frequency)} frequencies and {len(density)} densities")
+    if any(not math.isfinite(value) or value < 0 for value in density):
+        raise MeasurementError("a noise density that is negative or not finite")
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])) or frequency[0] < 0:
+        raise MeasurementError("frequencies must rise from zero or above")
+    weighed = [value ** 2 * 2 * (1 - math.cos(2 * math.pi * f * interval)) for f, value in zip(frequency, density)]
+    total = sum(0.5 * (weighed[index] + weighed[index + 1]) * (frequency[index + 1] - frequency[index])
+                for index in range(len(frequency) - 1))
+    return math.sqrt(total)
+
+
+def preamplifier_noise(spectrum, gains, temperature_c, interval=CLOCK_S):
+    """The preamplifier's own noise per decision, referred to the residue span.
+
+    Its output noise at the latch input is stored in cycle A and met again in cycle B, and the first
+    storage capacitor keeps its switch's kT/C, which only the first stage's gain divides.
+    """
+    for name in ("span_gain", "attenuation", "first_gain", "store_ff"):
+        if not gains.get(name, 0) > 0:
+            raise MeasurementError(f"{name} of {gains.get(name)}")
+    amplifier = sampled_difference_rms(*spectrum, interval) / gains["span_gain"]
+    kelvin = temperature_c + 273.15
+    stored = math.sqrt(2 * BOLTZMANN * kelvin / (gains["store_ff"] * 1e-15))
+    stored /= gains["first_gain"] * gains["attenuation"]
+    return math.sqrt(amplifier ** 2 + stored ** 2)
 
 
 def command_deck(source, header, netlist, leaf_cells, control=None):
@@ -354,6 +408,19 @@ def run(folder):
                            ["loop_gain_main", "ugf_main_hz", "loop_gain_aux", "ugf_aux_hz"], LOOP_CONTROL)
     noise = run_bench_deck(folder, "noise", "noise.sp", header, netlist, cells, ["input_uv"])
     calcomp = run_bench_deck(folder, "calcomp", "calcomp.sp", header, netlist, cells, ["offset_signed_mv"])
+    spectrum_path = pathlib.Path(folder) / "comparator_noise.txt"
+    spectrum_path.unlink(missing_ok=True)
+    calcomp_noise = run_bench_deck(folder, "calcomp_noise", "calcomp_noise.sp", header, netlist, cells,
+                                   ["span_gain", "attenuation", "first_gain", "store_ff"])
+    spectrum = read_spectrum(spectrum_path)
+    subadc = run_bench_deck(folder, "subadc_threshold", "subadc_threshold.sp", header, netlist, cells,
+                            ["threshold_search_ok", "subadc_low_mv", "subadc_high_mv"])
+    if subadc["threshold_search_ok"] != 1:
+        raise MeasurementError("a sub-ADC threshold lies outside its search range, or a first decision was wrong")
+
+    # comparator noise: summing nodes' kT/C with their measured attenuation, and the preamplifier's own
+    comparator_ktc = comparator_noise(unit, temperature, units=1 / calcomp_noise["attenuation"])
+    comparator_preamp = preamplifier_noise(spectrum, calcomp_noise, temperature)
 
     # the whole stage at fixed codes: transistor gain errors, adder factor and hold step
     stage = fixed_code.run(folder, header, netlist, AGREEMENT_CODES, vdd, logic_high, env["SIGNOFF_CORNER"])
@@ -370,11 +437,11 @@ def run(folder):
         "amplify_s": AMPLIFY_S,
         "adder_k": stage["adder_k"],
         "hold_step_v": stage["hold_step_mv"] * 1e-3,
-        "subadc_low": -VREF / 4,
-        "subadc_high": VREF / 4,
+        "subadc_low": subadc["subadc_low_mv"] * 1e-3,
+        "subadc_high": subadc["subadc_high_mv"] * 1e-3,
         # the comparator bench gives the span excess at which the decision turns, the model the shift
         "comparator_offset_v": -calcomp["offset_signed_mv"] * 1e-3,
-        "comparator_noise_v": comparator_noise(unit, temperature),
+        "comparator_noise_v": math.hypot(comparator_ktc, comparator_preamp),
         "input_noise_v": noise["input_uv"] * 1e-6,
     }
     parameter_path = os.path.join(folder, "parameters.txt")
@@ -399,11 +466,16 @@ def run(folder):
 
     result["adder_k"] = stage["adder_k"]
     result["hold_step_mv"] = stage["hold_step_mv"]
+    result["adder_residue_uv"] = stage["adder_residue_uv"]
     result["loop_gain_main_db"] = 20 * math.log10(loops["loop_gain_main"])
     result["loop_gain_aux_db"] = 20 * math.log10(loops["loop_gain_aux"])
     result["input_noise_uv"] = noise["input_uv"]
     result["comparator_offset_mv"] = calcomp["offset_signed_mv"]
     result["comparator_noise_mv"] = parameters["comparator_noise_v"] * 1e3
+    result["comparator_ktc_mv"] = comparator_ktc * 1e3
+    result["comparator_preamp_mv"] = comparator_preamp * 1e3
+    result["subadc_low_mv"] = subadc["subadc_low_mv"]
+    result["subadc_high_mv"] = subadc["subadc_high_mv"]
     return result
 
 

@@ -14,6 +14,7 @@ RAMP_END = 200e-9
 LIVE_LEAD = 0.3e-9
 FIT_START = 1.0e-6
 MIN_AUX_SPREAD = 2e-3
+MAX_CONDITION = 1e3
 
 
 class MeasurementError(Exception):
@@ -161,18 +162,27 @@ def staircase_figures(converted, after):
 
 
 def adder_figures(converted, after):
-    """Adder factor k and hold step: CA holds live + k vm2 + step, fitted over the conversions after start-up.
+    """Adder factor k, hold step and a term in the residue, fitted over the conversions after start-up.
 
-    The search runs codes far from the final one, so vm2 spreads over several millivolts there.
+    CA holds live + k vm2 + g live + step. The g term is the adder switch's charge that follows the main
+    output; in calibration vm2 follows the residue as well, so without g its share would land in k. The
+    search runs codes far from the final one, so vm2 spreads over several millivolts there.
     """
     points = [c for c in converted if c["edge"] > after]
     aux = np.array([c["aux"] for c in points])
     if len(points) < 4 or np.ptp(aux) < MIN_AUX_SPREAD:
         raise MeasurementError(f"{len(points)} conversions with {np.ptp(aux) * 1e3 if len(points) else 0:.3g} mV "
                                "of auxiliary output spread, too little to fit the adder factor")
+    live = np.array([c["live"] for c in points])
+    design = np.column_stack([aux, live, np.ones_like(aux)])
+    scaled = design / np.abs(design).max(axis=0)
+    if np.linalg.cond(scaled) > MAX_CONDITION:
+        raise MeasurementError("the auxiliary output follows the residue in every conversion, so k and the "
+                               "term in the residue can't be told apart")
     held_minus_live = np.array([c["residue"] - c["live"] for c in points])
-    slope, step = np.polyfit(aux, held_minus_live, 1)
-    return {"adder_k": slope, "hold_step_mv": step * 1e3}
+    (slope, residue_term, step), *_ = np.linalg.lstsq(design, held_minus_live, rcond=None)
+    return {"adder_k": slope, "hold_step_mv": step * 1e3,
+            "adder_residue_uv": residue_term * FULL_SCALE / 2 * 1e6}
 
 
 def power_mw(data, start, stop, supply):

@@ -280,13 +280,15 @@ Calibration one code high at ss_cold
    is to drive the comparator bench with the stage's recorded waveforms at ss_cold.
 
 Adder factor fitted on calibration conversions
-   The stage bench fits CA's held residue as the live sum plus k vm2 plus a step, over the conversions after
+   The stage bench fitted CA's held residue as the live sum plus k vm2 plus a step, over the conversions after
    start-up. In the calibration conversions vm2 follows the residue, so a small term in proportion to the
-   residue (about -22 uV at full scale) lands in k. The CI run of d539a6c gave k = 0.017 at tt, while the same
-   waveforms fitted with that term give 0.034, and the model bench's fixed-code stage run, whose plus and minus
-   full-scale pairs at codes 0, 16 and 31 keep the term out, gives 0.032 (dev runs). With 0.017 the model
-   missed the transistors by 0.024 pp at code 0. The model therefore takes k from its own fixed-code run.
-   The stage bench's adder_k is printed only and gates nothing, and its fit was left as it is.
+   residue (about -22 uV at full scale) landed in k. The CI run of d539a6c gave k = 0.017 at tt, while the
+   model bench's fixed-code stage run, whose plus and minus full-scale pairs at codes 0, 16 and 31 keep the
+   term out, gave 0.032. With 0.017 the model missed the transistors by 0.024 pp at code 0. Both benches now
+   fit the term beside k and print it as ``adder_residue_uv``, and a fit in which vm2 follows the residue in
+   every conversion fails instead of giving a k. At tt the stage bench now gives k = 0.0341 with -34.6 uV at
+   full scale, and the fixed-code run k = 0.0329 with -23.1 uV, against 0.0324 with the old fit (dev runs of
+   the stage and model benches). The model still takes k from its own fixed-code run.
 
 Model against the transistors at tt
    The model bench's first full run at tt (dev run, both amplifiers extracted) gave the model 0.0084 pp below
@@ -299,3 +301,22 @@ Model against the transistors at tt
    clocks apart (timestep scatter at reltol = 1e-3), and its start clock is the stage bench's start-up count
    plus two, which moved no figure by more than 0.001 pp against conversions 20 clocks later at tt and
    ss_cold.
+
+Sub-ADC thresholds beyond vref/4
+   The model's sub-ADC thresholds were the ladder's nominal +-0.2 V. The model bench now finds each
+   comparator's threshold by a search of its input, the read strobe coming one clock after a decision on the
+   other side (``benches/subadc_threshold.sp``). At tt they sit at +206.4 and -206.8 mV, and between 203.7
+   and 210.4 mV in magnitude at the other corners (dev runs). The input and reference pairs share one tail,
+   and their currents balance at exactly vref/4 only for square-law devices, so velocity saturation moves
+   both thresholds outwards by about 3 %. That is far inside the vref/4 that the digital correction
+   tolerates, so we left the comparator as it is.
+
+Comparator noise above its kT/C
+   The model's comparator noise was the sampled kT/C of the two summing nodes, about 0.5 mV at the span.
+   A .noise run of the preamplifier on its input capacitors in cycle B (``benches/calcomp_noise.sp``),
+   weighed by 2 (1 - cos 2 pi f T) for the store in cycle A and the compare 100 ns later, adds 0.63 mV at tt
+   and 0.48 to 0.81 mV at the other corners (dev runs), so a decision carries 0.67 to 0.99 mV in all. About
+   85 % of the preamplifier's noise power comes from the first stage's input pair, which runs at 10 uA a side
+   in weak inversion and sees the span attenuated 3.4 times by the input capacitors. The latch's own noise is
+   divided by the preamplifier's gain of about 470 and is left out. The weight swings with a 10 MHz period,
+   and a sweep of 20 points a decade gave 6 % less at tt than one of 200, which the bench now uses.

@@ -43,7 +43,8 @@ stands in ``signoff/pending``.
      - blocking
      - Three clocks per bit in ``cal_ctrl`` (store, compare, strobe). The decision is held by the comparator
        latch and read at the start of the next comparison.
-     - ``stage`` at tt (47 clocks, 0.042 %). The logic bench with every target code is pending.
+     - ``stage`` at tt (47 clocks, 0.042 %), and the ``logic`` bench with every best code from 0 to 31 and
+       between codes, with the comparator's one-clock latency.
    * - 5
      - The residue's error is the product of the two loops' errors, so two 40 MHz loops leave about 0.08 %
        at 45 ns.
@@ -56,8 +57,8 @@ stands in ``signoff/pending``.
      - major
      - Eight tracking comparisons after the search step the code up or down, and their rounded mean is
        latched (row 14).
-     - The model's noisy calibration is pending, and ``cal_clocks`` in ``stage`` holds the sequence inside 64
-       clocks.
+     - The model's noisy calibration over 1000 seeds at each corner (``make records``), and ``cal_clocks`` in
+       ``stage`` holds the sequence inside 64 clocks.
    * - 7
      - A bench reading the floating plates after the main side opens sees that switch's charge.
      - major
@@ -110,7 +111,8 @@ stands in ``signoff/pending``.
      - major
      - After the search each comparison moves the code one step up or down, and the rounded mean of the
        eight codes is latched. One full step (0.05 %) of quantization is budgeted.
-     - ``stage``; the model's noisy calibration with comparator noise is pending.
+     - ``stage``; the model's noisy calibration over 1000 seeds at each corner (``make records``), with the
+       comparator noise of its summing nodes and its preamplifier.
    * - 15
      - The common-mode loops were checked only in the amplify phase, while in p1 the auxiliary load falls
        about 4.5 times.
@@ -161,8 +163,9 @@ amplifiers, unless the column says otherwise.
        so CA held up to 0.29 mV less than the live sum at a 0.4 V residue. The switch is now 4/8 um, which
        leaves 0.04 mV (stage fixture at tt, schematic). The stage fits CA's held residue against the live
        sum and prints the factor and the step.
-     - ``stage`` prints ``adder_k`` and ``hold_step_mv`` (0.015 and -0.003 mV at tt, from the small vm2 of a
-       calibrated stage); ``gain_error_mismatch``, 0.034 % at worst over eight samples.
+     - ``stage`` prints ``adder_k``, ``hold_step_mv`` and ``adder_residue_uv``, fitted together so that the
+       term in the residue stays out of k (0.034, 0.0007 mV and -35 uV at tt, dev run);
+       ``gain_error_mismatch``, 0.034 % at worst over eight samples.
    * - 19
      - Cc's charge at the fall of p1e held the main output's noise across its p1 short, uncancelled (about
        26 uV at ff_hot).

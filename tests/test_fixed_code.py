@@ -37,6 +37,8 @@ def test_adder_factor_and_hold_step(name):
     result = fixed_code.figures(CASES / name, HIGH, HIGH)
     assert result["adder_k"] == pytest.approx(ADDER_K, rel=1e-6)
     assert result["hold_step_mv"] == pytest.approx(HOLD_STEP_MV, rel=1e-6)
+    # the cases hold no term in the residue
+    assert result["adder_residue_uv"] == pytest.approx(0, abs=1e-3)
 
 
 def test_window_keeps_only_its_conversions():

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import pathlib
 
 import pytest
@@ -140,6 +141,74 @@ def test_comparator_noise_known_answer():
     assert model.comparator_noise(400e-15, 300 - 273.15) == pytest.approx(noise / 2, rel=1e-9)
     with pytest.raises(model.MeasurementError):
         model.comparator_noise(-1e-15, 27)
+
+
+def one_pole(corner_hz, white, decades=(3, 11), per_decade=2000):
+    count = (decades[1] - decades[0]) * per_decade + 1
+    frequency = [10 ** (decades[0] + index / per_decade) for index in range(count)]
+    density = [white / math.sqrt(1 + (f / corner_hz) ** 2) for f in frequency]
+    return frequency, density
+
+
+@pytest.mark.parametrize("corner_hz, interval", [(20e6, 100e-9), (2e6, 100e-9), (20e6, 10e-9), (1e4, 100e-9)])
+def test_sampled_difference_of_one_pole_noise(corner_hz, interval):
+    # 2 S0 integral of (1 - cos 2 pi f T) / (1 + (f/fp)^2) is pi S0 fp (1 - exp(-2 pi fp T))
+    white = 10e-9
+    expected = math.sqrt(math.pi * white ** 2 * corner_hz * (1 - math.exp(-2 * math.pi * corner_hz * interval)))
+    found = model.sampled_difference_rms(*one_pole(corner_hz, white), interval)
+    assert found == pytest.approx(expected, rel=2e-3)
+
+
+def test_sampled_difference_cancels_slow_noise():
+    # a 10 kHz pole is nearly the same at both instants 100 ns apart, so a tenth of its rms is left
+    frequency, density = one_pole(1e4, 1e-6, decades=(0, 9))
+    slow = model.sampled_difference_rms(frequency, density, 100e-9)
+    assert slow < 0.12 * math.sqrt(math.pi / 2 * 1e4) * 1e-6
+
+
+def test_preamplifier_noise_known_answer():
+    gains = {"span_gain": 100.0, "attenuation": 0.3, "first_gain": 10.0, "store_ff": 100.0}
+    # a silent amplifier leaves the stored kT/C divided by the first gain and the attenuation
+    silent = ([1e3, 1e9], [0.0, 0.0])
+    stored = model.preamplifier_noise(silent, gains, 300 - 273.15)
+    assert stored == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300 / 100e-15) / 3, rel=1e-6)
+    # a huge storage capacitor leaves the amplifier's share, referred through the span gain
+    spectrum = one_pole(20e6, 10e-6)
+    amplifier = model.preamplifier_noise(spectrum, dict(gains, store_ff=1e12), 300 - 273.15)
+    assert amplifier == pytest.approx(model.sampled_difference_rms(*spectrum, 100e-9) / 100, rel=1e-4)
+    both = model.preamplifier_noise(spectrum, gains, 300 - 273.15)
+    assert both == pytest.approx(math.hypot(stored, amplifier), rel=1e-4)
+
+
+@pytest.mark.parametrize("gains", [{"span_gain": 100.0, "attenuation": 0.3, "first_gain": 10.0},
+                                   {"span_gain": -100.0, "attenuation": 0.3, "first_gain": 10.0, "store_ff": 100.0}])
+def test_preamplifier_noise_needs_every_gain(gains):
+    with pytest.raises(model.MeasurementError):
+        model.preamplifier_noise(([1e3, 1e9], [1e-9, 1e-9]), gains, 27)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([1e3], [1e-9]),                      # one point
+    ([1e3, 1e4], [1e-9]),                 # unequal lengths
+    ([1e4, 1e3], [1e-9, 1e-9]),           # falling frequencies, as with swapped columns
+    ([1e3, 1e4], [1e-9, float("nan")]),
+    ([1e3, 1e4], [1e-9, -1e-9]),
+])
+def test_sampled_difference_bad_spectrum_fails(frequency, density):
+    with pytest.raises(model.MeasurementError):
+        model.sampled_difference_rms(frequency, density, 100e-9)
+
+
+def test_spectrum_read_and_bad_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 1.0000000000e+03  5.85e-05 \n 1.1220184543e+03  5.46e-05 \n")
+    assert model.read_spectrum(good) == ([1000.0, 1122.0184543], [5.85e-05, 5.46e-05])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 1.0e+03  5.85e-05 \n 1.1e+03 \n")
+    with pytest.raises(model.MeasurementError):
+        model.read_spectrum(garbled)
+    with pytest.raises(model.MeasurementError):
+        model.read_spectrum(tmp_path / "absent.txt")
 
 
 def test_figures_of_reads_each_name_once():

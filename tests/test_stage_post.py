@@ -15,6 +15,7 @@ NAMES = ["time", "v(clk)", "v(xdut.p2e)", "v(xdut.p2)", "v(resmp)", "v(resmn)", 
          "v(xdut.outmp)", "v(xdut.outmn)", "v(xdut.outap)", "v(xdut.outan)", "v(refp)", "v(refn)",
          "v(dhi)", "v(dlo)", "v(done)", "v(rst_n)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)",
          "v(inp_s)", "v(inn_s)", "i(vdd)"]
+AUX_SHIFTS = (-2e-3, 0.0, 3e-3)
 
 
 def ideal_code(vin):
@@ -22,7 +23,7 @@ def ideal_code(vin):
 
 
 def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 0.05, -0.05), settle_clock=5,
-              done_clock=20, current=1e-3, bad_level=None, bad_error=0.0, adder_k=0.0, hold_step=0.0):
+              done_clock=20, current=1e-3, bad_level=None, bad_error=0.0, adder_k=0.0, hold_step=0.0, residue_term=0.0):
     """A stage that freezes gain * ideal residue at each p2e fall, with the bench's clocking."""
     clocks = 22 + len(levels) + 2
     step = 0.5e-9
@@ -50,12 +51,14 @@ def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 
         value = gain * (2 * level - code * 0.8)
         if bad_level is not None and level == bad_level:
             value += bad_error
-        # the main output carries 99 % of the residue and the auxiliary output the rest
+        # The main output carries 99 % of the residue and the auxiliary output the rest, plus a few
+        # millivolts that move from one to the other as a trim code would.
         amplify = (edge_index == clock) & (phase >= 50e-9) | (edge_index == clock + 1) & (phase < 2e-9)
-        live_main[amplify] = 0.99 * value
-        live_aux[amplify] = 0.01 * value
+        aux = 0.01 * value + AUX_SHIFTS[number % len(AUX_SHIFTS)]
+        live_main[amplify] = value - aux
+        live_aux[amplify] = aux
         frozen = (edge_index == clock + 1) & (phase < 2e-9)
-        residue[frozen] = value + adder_k * 0.01 * value + hold_step
+        residue[frozen] = value + adder_k * aux + residue_term * value + hold_step
     # settles 10 ns before the clock edge, clear of the sample grid
     cm_main = np.where(time >= 10e-9 + settle_clock * PERIOD - 10e-9, 0.9, 0.7)
     done = np.where(time > 10e-9 + done_clock * PERIOD + 0.5e-9, HIGH, 0.0)
@@ -157,6 +160,26 @@ def test_adder_factor_and_hold_step():
     assert result["hold_step_mv"] == pytest.approx(-0.5, rel=1e-3)
     flipped = stage_post.figures(waveforms(adder_k=-0.08), 1.8, HIGH)
     assert flipped["adder_k"] == pytest.approx(-0.08, rel=1e-3)
+
+
+@pytest.mark.parametrize("adder_k, residue_term", [(0.03, -3e-5), (-0.03, 3e-5), (0.0, 6e-5)])
+def test_adder_factor_apart_from_a_term_in_the_residue(adder_k, residue_term):
+    result = stage_post.figures(waveforms(adder_k=adder_k, hold_step=0.2e-3, residue_term=residue_term), 1.8, HIGH)
+    assert result["adder_k"] == pytest.approx(adder_k, abs=1e-6)
+    assert result["adder_residue_uv"] == pytest.approx(residue_term * 0.8e6, rel=1e-3)
+    assert result["hold_step_mv"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_adder_factor_needs_auxiliary_apart_from_the_residue():
+    columns = waveforms()
+    # an auxiliary output that is exactly a hundredth of the live sum
+    main = columns["v(xdut.outmp)"] - columns["v(xdut.outmn)"]
+    common = 0.5 * (columns["v(xdut.outmp)"] + columns["v(xdut.outmn)"])
+    aux = main / 99
+    columns["v(xdut.outap)"] = common + aux / 2
+    columns["v(xdut.outan)"] = common - aux / 2
+    with pytest.raises(stage_post.MeasurementError, match="told apart"):
+        stage_post.figures(columns, 1.8, HIGH)
 
 
 def test_adder_factor_needs_auxiliary_spread():

@@ -120,8 +120,11 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 The real-number model (`model/residue_model.sv`, described in `doc/model.rst`) takes its parameters at each
 corner from block runs that the model bench makes at that corner: the coupling network at all 32 codes
 (in conversion and with the calibration's half-weight unit), both differential loop gains and unity-gain
-frequencies from .ac, the noise estimate, the calibration comparator's offset, and a short transient of the
-whole stage at fixed trim codes that gives the adder factor k and the hold step. The same transient gives
+frequencies from .ac, the noise estimate, the calibration comparator's offset and noise, the two sub-ADC
+thresholds, and a short transient of the whole stage at fixed trim codes that gives the adder factor k and
+the hold step. The comparator noise adds the sampled kT/C of its summing nodes to a .noise run of its
+preamplifier in cycle B, weighed for a store in cycle A and a compare one clock later, and both are
+estimates. Each sub-ADC threshold is found by a search of its comparator's input in two clocked strobes. The same transient gives
 the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 is the untrimmed stage, and
 the model's figure beside it is the product-of-errors prediction.
 
@@ -221,7 +224,7 @@ and fast corners and a 5 % derate. The figures are in the performance table.
 
 - The noise figure is an estimate. ngspice devices are silent in a transient, so calibration under noise is
   shown only by the model records.
-- The model's sub-ADC thresholds are the ladder's nominal +-vref/4 without comparator offsets, and its
-  capacitor ratios are the nominal ones of equal units. The comparator noise in the model is the sampled kT/C
-  of its summing nodes only, without the preamplifier's own noise.
+- The model's capacitor ratios are the nominal ones of equal units. Its sub-ADC thresholds are found with
+  the input held through the strobe, at the corners without mismatch, and its comparator noise is an
+  estimate from .noise like the stage's.
 - Rows and parts that are not met or not built are listed in `signoff/pending`.
