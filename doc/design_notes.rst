@@ -288,7 +288,10 @@ Adder factor fitted on calibration conversions
    fit the term beside k and print it as ``adder_residue_uv``, and a fit in which vm2 follows the residue in
    every conversion fails instead of giving a k. At tt the stage bench now gives k = 0.0341 with -34.6 uV at
    full scale, and the fixed-code run k = 0.0329 with -23.1 uV, against 0.0324 with the old fit (dev runs of
-   the stage and model benches). The model still takes k from its own fixed-code run.
+   the stage and model benches). The model still takes k from its own fixed-code run. At ff_hot the new fit
+   moved k from 0.032 to 0.040 (-81 uV at full scale), and the model's largest difference from the transistors
+   there fell from 0.0077 to 0.0034 pp (clean-clone runs of cad8463 and 8dabcdd). The term itself is not in the
+   model's equations.
 
 Model against the transistors at tt
    The model bench's first full run at tt (dev run, both amplifiers extracted) gave the model 0.0084 pp below
@@ -320,3 +323,12 @@ Comparator noise above its kT/C
    in weak inversion and sees the span attenuated 3.4 times by the input capacitors. The latch's own noise is
    divided by the preamplifier's gain of about 470 and is left out. The weight swings with a 10 MHz period,
    and a sweep of 20 points a decade gave 6 % less at tt than one of 200, which the bench now uses.
+
+   In the clean-clone run of 8dabcdd the comparator noise came to 0.65 mV (ss_cold) to 1.02 mV (ff_hot), and
+   the model's noisy calibration over 1000 seeds a corner (``make records`` on that run) widened to a sigma of
+   0.028 % to 0.038 %, against 0.019 % to 0.030 % with the kT/C alone. At ff_hot two seeds latched a code three
+   steps from the nearest one and ended above 0.15 % (0.167 % at worst), against none before. A quieter
+   first stage is the first fix to try, since its input pair sets most of the noise. Narrowing the
+   preamplifier's bandwidth (about 50 MHz at the latch input) would help too, as long as the latch input
+   still settles before p2e falls. More tracking comparisons would also help, once a comparison takes two
+   clocks instead of three. None of these has been tried yet.

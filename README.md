@@ -39,7 +39,7 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit cad8463, 61 minutes of wall time and 404 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 8dabcdd, 73 minutes of wall time and 506 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,11 +59,11 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.69 | 215.31 | met on the schematic |
 | input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.09 | dB | tt sample 9 | 70.09 | 78.548 | met on the schematic |
 | residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
-| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008424 | pp | tt | 0.008424 | 0.008424 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008126 | pp | tt | 0.008126 | 0.008126 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
 | gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
-| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.623 | dB | ff_hot | 60.623 | 61.077 | met on the schematic (stretch) |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.574 | dB | ff_hot | 60.574 | 61.074 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -104,52 +104,54 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit cad8463, with an empty HOME and nothing else running, timed with its
-children by `/usr/bin/time`, took 404 CPU minutes (24,096 s user and 147 s system) and 61 minutes of wall
+`.ci/run` on a clean clone of commit 8dabcdd, with an empty HOME and nothing else running, timed with its
+children by `/usr/bin/time`, took 506 CPU minutes (30,177 s user and 188 s system) and 73 minutes of wall
 time on this 8-core machine. CI must stay under 150 CPU minutes to finish well inside two hours on a 2-core
-machine, where this run would take about 202 minutes, so the limit is not met and stands in
-`signoff/pending` (`ci_cpu`). The stage bench alone takes 202 of them: twelve runs (four corners and eight
-mismatch samples) of about 17 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
+machine, where this run would take about 253 minutes, so the limit is not met and stands in
+`signoff/pending` (`ci_cpu`). The stage bench alone takes 268 of them: twelve runs (four corners and eight
+mismatch samples) of about 22 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
 them the extracted amplifiers' fingers, at about 450 time points a clock (`doc/design_notes.rst`, CPU time
 against the CI budget, from dev runs), because the co-simulation makes
 ngspice tighten its truncation tolerance and every clock edge starts the clock generator's chains. The
 numerical settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU
-time against the CI budget). The same work has varied by more than 10 % from run to run on this machine: the
-clean-clone run of decc66d, whose benches differ from cad8463 only in code that gives the same figures, took
-460 CPU minutes, with 231 in the stage bench, and the run of d539a6c, before the model bench was added,
-took 414.
+time against the CI budget). The same work varies from run to run and from machine to machine. The
+clean-clone run of cad8463, with the same circuits and decks but for the model bench's two short decks, took
+404 CPU minutes with 202 in the stage bench, and every deck took about 30 % longer in the run of 8dabcdd. A
+stage run at tt alone on the same machine took 1,000 CPU seconds (dev run), against about 1,340 for each of
+the twelve runs that shared the machine in CI.
 
-Analysis CPU time per bench in that run, from `python3 scripts/bench_cpu.py build/signoff/*/spec` (the time
-that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults are not
-in it, and the command benches report no time of their own):
+Analysis CPU time per bench in the run of 8dabcdd, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
+(the time that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults
+are not in it, and the command benches report no time of their own):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 202.4 |
-| residue/psrr | 16 | 66.1 |
-| residue/common_mode | 12 | 28.5 |
-| residue/settling | 4 | 19.6 |
-| residue/calcomp | 16 | 7.9 |
-| residue/loops | 4 | 7.0 |
-| ota_main/loops | 4 | 3.7 |
-| residue/subadc_check | 4 | 3.0 |
-| residue/noise | 4 | 1.7 |
-| ota_aux/loops | 4 | 1.6 |
-| residue/replica | 4 | 0.8 |
+| residue/stage | 12 | 267.7 |
+| residue/psrr | 16 | 77.1 |
+| residue/common_mode | 12 | 28.8 |
+| residue/settling | 4 | 28.1 |
+| residue/calcomp | 16 | 10.2 |
+| residue/loops | 4 | 9.9 |
+| ota_main/loops | 4 | 5.0 |
+| residue/subadc_check | 4 | 4.5 |
+| residue/noise | 4 | 2.5 |
+| ota_aux/loops | 4 | 2.2 |
+| residue/replica | 4 | 1.0 |
 | residue/switch | 4 | 0.0 |
-| all decks | 88 | 342.4 |
+| all decks | 88 | 437.0 |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
 | residue/model | 4 | not timed (command bench) |
 
-The model bench's own ngspice runs in the same run, summed from the analysis times in their logs, took 233 s
-at tt, 296 s at ss_cold, 235 s at ss_hot and 299 s at ff_hot, about 18 CPU minutes in all, of which the
-fixed-code stage runs took 169 to 219 s a corner; its Icarus runs take a few seconds. The planted fault in the
-trim array reruns it at every corner. The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with
-an empty HOME and the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third
-fewer time points than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a
-reltol = 1e-4 run (dev runs, recorded in `doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule
-moved comparator decisions and are not used.
+The model bench's own ngspice runs in the same run, summed from the analysis times in their logs, took 288 s
+at tt, 398 s at ss_cold, 294 s at ss_hot and 350 s at ff_hot, about 22 CPU minutes in all, of which the
+fixed-code stage runs took 179 to 264 s a corner, and the sub-ADC threshold search and the comparator's
+.noise run 11 to 15 s together; its Icarus runs take a few seconds. The planted fault in the trim array reruns
+it at every corner. The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with an empty HOME and
+the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third fewer time points
+than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a reltol = 1e-4 run
+(dev runs, recorded in `doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule moved comparator
+decisions and are not used.
 
 ## Tools
 

@@ -74,7 +74,7 @@ arrays, comparators, clock generator). The noise row is an estimate from .noise 
 ngspice has no periodic noise analysis. The model rows come from the model bench.
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit cad8463, 61 minutes of wall time and 404 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 8dabcdd, 73 minutes of wall time and 506 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -94,11 +94,11 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.69 | 215.31 | met on the schematic |
 | input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.09 | dB | tt sample 9 | 70.09 | 78.548 | met on the schematic |
 | residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
-| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008424 | pp | tt | 0.008424 | 0.008424 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008126 | pp | tt | 0.008126 | 0.008126 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
 | gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
-| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.623 | dB | ff_hot | 60.623 | 61.077 | met on the schematic (stretch) |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.574 | dB | ff_hot | 60.574 | 61.074 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -129,16 +129,16 @@ the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 i
 the model's figure beside it is the product-of-errors prediction.
 
 <!-- model start: written by scripts/doc_tables.py -->
-From the model bench of the clean-clone run of cad8463 (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
+From the model bench of the clean-clone run of 8dabcdd (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
 
-| Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.0042 | -0.0124 | +0.9593 | +0.9509 | -0.9082 | -0.9155 | 0.0324 | 60.9 | 47.0 | 16 | 60.82 |
-| ss_cold | -0.0089 | -0.0123 | +1.0395 | +1.0505 | -1.0175 | -1.0111 | 0.0210 | 65.1 | 47.9 | 15 | 61.08 |
-| ss_hot | -0.0049 | -0.0125 | +1.0621 | +1.0556 | -1.0077 | -1.0148 | 0.0280 | 58.5 | 44.3 | 15 | 60.83 |
-| ff_hot | +0.0039 | +0.0021 | +0.8605 | +0.8528 | -0.7992 | -0.7955 | 0.0317 | 44.2 | 45.0 | 16 | 60.62 |
+| Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Sub-ADC low (mV) | Sub-ADC high (mV) | Comparator noise (mV) | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.0042 | -0.0123 | +0.9593 | +0.9514 | -0.9082 | -0.9159 | 0.0329 | -206.8 | +206.4 | 0.82 | 60.9 | 47.0 | 16 | 60.82 |
+| ss_cold | -0.0089 | -0.0123 | +1.0395 | +1.0507 | -1.0175 | -1.0112 | 0.0211 | -203.7 | +204.1 | 0.65 | 65.1 | 47.9 | 15 | 61.07 |
+| ss_hot | -0.0049 | -0.0125 | +1.0621 | +1.0552 | -1.0077 | -1.0145 | 0.0277 | -206.8 | +206.8 | 0.87 | 58.5 | 44.3 | 16 | 60.83 |
+| ff_hot | +0.0039 | +0.0067 | +0.8605 | +0.8639 | -0.7992 | -0.7969 | 0.0395 | -210.0 | +210.4 | 1.02 | 44.2 | 45.0 | 15 | 60.57 |
 
-Agreement at tt, the largest difference over codes 0, 16 and 31: 0.0084 pp.
+Agreement at tt, the largest difference over codes 0, 16 and 31: 0.0081 pp.
 <!-- model end -->
 
 ## Records from the model
@@ -149,21 +149,24 @@ coherent sine near Nyquist (-0.5 dBFS), and a full-scale ramp with 256 samples i
 that most seeds latched. The gain error limit is 0.15 % (stretch 0.05 %) and the SNDR stretch is 58 dB.
 
 <!-- records start: written by scripts/doc_tables.py -->
-From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of cad8463 (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
+From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of 8dabcdd (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
 
 | Corner | Seeds | Latched codes (seeds) | Nearest code | Mean gain error (%) | Sigma (%) | Worst (%) | Seeds over 0.15 % | Seeds over 0.05 % | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 14 (1), 15 (259), 16 (727), 17 (13) | 16 | 0.0026 | 0.0279 | 0.1080 | 0 | 14 | 60.81 | 86.0 | 0.074 | 0.080 |
-| ss_cold | 1000 | 15 (76), 16 (913), 17 (11) | 16 | -0.0079 | 0.0191 | 0.0787 | 0 | 87 | 61.08 | 85.1 | 0.082 | 0.063 |
-| ss_hot | 1000 | 15 (190), 16 (797), 17 (13) | 16 | -0.0006 | 0.0277 | 0.0791 | 0 | 203 | 60.82 | 85.9 | 0.074 | 0.080 |
-| ff_hot | 1000 | 14 (12), 15 (410), 16 (557), 17 (21) | 16 | 0.0240 | 0.0295 | 0.1083 | 0 | 443 | 60.57 | 87.1 | 0.078 | 0.065 |
+| tt | 1000 | 14 (5), 15 (318), 16 (633), 17 (44) | 16 | 0.0048 | 0.0331 | 0.1081 | 0 | 49 | 60.81 | 86.0 | 0.074 | 0.080 |
+| ss_cold | 1000 | 15 (138), 16 (818), 17 (44) | 16 | -0.0060 | 0.0276 | 0.0787 | 0 | 182 | 61.08 | 85.2 | 0.082 | 0.063 |
+| ss_hot | 1000 | 14 (5), 15 (278), 16 (671), 17 (46) | 16 | 0.0037 | 0.0357 | 0.1211 | 0 | 329 | 60.82 | 85.9 | 0.074 | 0.080 |
+| ff_hot | 1000 | 13 (2), 14 (51), 15 (421), 16 (462), 17 (63), 18 (1) | 16 | 0.0316 | 0.0377 | 0.1673 | 2 | 475 | 60.57 | 87.1 | 0.074 | 0.072 |
 <!-- records end -->
 
-No seed at any corner ends above the gain error limit of 0.15 %. The stretch goal of 0.05 % is missed in 14
-(tt) to 443 (ff_hot) of the 1000 seeds, because one trim step (0.052 % at ff_hot to 0.065 % at ss_cold) is
-about the stretch goal itself, and the comparator and stage noise move the latched code by one from the
-nearest code in 9 % (ss_cold) to 44 % (ff_hot) of the seeds. The model's noisy calibrations centre on code 16
-at every corner, while the transistor stage latched code 17 at ss_cold, which the model does not reproduce
+At tt, ss_cold and ss_hot no seed ends above the gain error limit of 0.15 %. At ff_hot 2 of the 1000 seeds
+do (0.167 % at worst), where the latched code is three steps from the nearest one. The comparator's noise per
+decision, now with its preamplifier's own noise, is 1.02 mV at the span there against 0.65 mV at ss_cold, and
+one trim step is only 0.052 %. This miss stands in `signoff/pending`. The stretch goal of 0.05 % is missed in
+49 (tt) to 475 (ff_hot) of the 1000 seeds, because one trim step (0.052 % at ff_hot to 0.065 % at ss_cold)
+is about the stretch goal itself, and the noise moves the latched code from the nearest code in 18 %
+(ss_cold) to 54 % (ff_hot) of the seeds. The model's noisy calibrations centre on code 16 at every corner,
+while the transistor stage latched code 17 at ss_cold, which the model does not reproduce
 (`doc/design_notes.rst`, Calibration one code high at ss_cold).
 
 ## Curves
@@ -171,7 +174,7 @@ at every corner, while the transistor stage latched code 17 at ss_cold, which th
 The plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run and the
 model records named below.
 
-The sign-off run is the clean-clone run of cad8463 (`.ci/run`), and the model records were made by `make records` from its
+The sign-off run is the clean-clone run of 8dabcdd (`.ci/run`), and the model records were made by `make records` from its
 model bench. Every transistor curve is at the four corners with both amplifiers extracted from their layouts
 and the other blocks as schematics.
 
@@ -179,34 +182,34 @@ and the other blocks as schematics.
 
 Held residue over the stage bench's input staircase after calibration, against the ideal 2 vin - d vref, and
 each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.197 LSB at
-ss_cold and 0.033 LSB at tt (stage bench, the clean-clone run of cad8463).
+ss_cold and 0.033 LSB at tt (stage bench, the clean-clone run of 8dabcdd).
 
 ![Settling](settling.png)
 
 Residue through the 45 ns amplify phase after a full-scale step of either sign, and its error against the
-residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of cad8463).
+residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of 8dabcdd).
 
 ![Loop gains](loop_gains.png)
 
 Magnitude and phase of the main and auxiliary differential loop gains in the amplify phase (loop bench,
-the clean-clone run of cad8463).
+the clean-clone run of 8dabcdd).
 
 ![Noise density](noise_density.png)
 
 Noise density of the residue across the adder capacitors in the amplify phase, and referred to the input by
 the stage gain of 2. This is an estimate from .noise, because ngspice has no periodic noise analysis, and the
-sampled kT/C is not in it (noise bench, the clean-clone run of cad8463).
+sampled kT/C is not in it (noise bench, the clean-clone run of 8dabcdd).
 
 ![Calibration](calibration.png)
 
 Trim code and done against clocks after reset release, through calibration and the staircase that follows.
-Calibration ends at code 16 at tt, ss_hot and ff_hot, and at code 17 at ss_cold (stage bench, the clean-clone run of cad8463).
+Calibration ends at code 16 at tt, ss_hot and ff_hot, and at code 17 at ss_cold (stage bench, the clean-clone run of 8dabcdd).
 
 ![Spectrum](spectrum.png)
 
 Output spectrum of the pipeline in dBFS for a coherent sine of 32,635 cycles in 65,536 samples at 10 MS/s
 (4.98 MHz, -0.5 dBFS), with the stage's estimated noise, at the code that most seeds latched. This comes from
-the model (`make records`, parameters from the clean-clone run of cad8463).
+the model (`make records`, parameters from the clean-clone run of 8dabcdd).
 
 ![Main amplifier layout](ota_main_layout.png) ![Auxiliary amplifier layout](ota_aux_layout.png)
 
