@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import fixed_code  # noqa: E402
 import model_run  # noqa: E402
+import wrdata  # noqa: E402
 
 BITS = 5
 CODES = 2 ** BITS
@@ -274,21 +275,10 @@ def comparator_noise(unit_farad, temperature_c, units=3):
 def read_spectrum(path):
     """Frequency and noise density columns that ngspice's wrdata wrote."""
     try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    frequency, density = [], []
-    for row in rows:
-        try:
-            if len(row) != 2:
-                raise ValueError(f"{len(row)} columns")
-            values = float(row[0]), float(row[1])
-        except ValueError as error:
-            raise MeasurementError(f"garbled line '{' '.join(row)}' in {path}") from error
-        frequency.append(values[0])
-        density.append(values[1])
-    return frequency, density
+        frequency, values = wrdata.read_table(path, 1)
+    except wrdata.FormatError as error:
+        raise MeasurementError(str(error)) from error
+    return frequency.tolist(), values[:, 0].tolist()
 
 
 def sampled_difference_rms(frequency, density, interval):

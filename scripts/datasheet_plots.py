@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import settling_post  # noqa: E402
 import spectrum  # noqa: E402
 import stage_post  # noqa: E402
+import wrdata  # noqa: E402
 
 GENERATOR = "scripts/datasheet_plots.py"
 LIMITS = ROOT / "signoff" / "residue.limits.toml"
@@ -217,34 +218,10 @@ def settling_traces(path, high):
 # loop and noise benches, from their wrdata files
 
 def read_table(path, count):
-    """Frequency and count columns of an ngspice wrdata file, one scale or a scale before each column."""
     try:
-        with open(path) as handle:
-            lines = [line for line in handle if line.strip()]
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error}") from error
-    if lines and re.match(r"^\s*[A-Za-z]", lines[0]):
-        lines = lines[1:]
-    try:
-        rows = np.loadtxt(lines, ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"unparsed line in {path}: {error}") from error
-    if rows.shape[0] < 2:
-        raise PlotError(f"{path} holds {rows.shape[0]} rows, at least 2 needed")
-    if rows.shape[1] == 2 * count:
-        scales = rows[:, 0::2]
-        if not np.allclose(scales, scales[:, :1], rtol=1e-9, atol=0):
-            raise PlotError(f"{path}: the columns do not share one frequency scale")
-        frequency, values = rows[:, 0], rows[:, 1::2]
-    elif rows.shape[1] == count + 1:
-        frequency, values = rows[:, 0], rows[:, 1:]
-    else:
-        raise PlotError(f"{path} has {rows.shape[1]} columns, {count + 1} or {2 * count} expected")
-    if not np.all(np.isfinite(rows)):
-        raise PlotError(f"{path} holds values that are not finite")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise PlotError(f"{path}: frequency is not positive and rising")
-    return frequency, values
+        return wrdata.read_table(path, count)
+    except wrdata.FormatError as error:
+        raise PlotError(str(error)) from error
 
 
 def read_loops(folder, corners):
