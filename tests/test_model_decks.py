@@ -17,22 +17,28 @@ spec.loader.exec_module(model)
 KELVIN = 27 + 273.15
 
 
-def run(tmp_path, bench, block, stand_in, params=""):
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    """A run folder whose start-up file keeps ngspice on one thread."""
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    return tmp_path
+
+
+def run(folder, bench, block, stand_in, params=""):
     text = (ROOT / "benches" / bench).read_text()
     include = f".include $ROOT/ip/{block}.sp"
     assert include in text
     text = text.replace(include, f".param vdd=1.8 {params}\n.include {CASES / stand_in}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    return model.ngspice(tmp_path, bench.removesuffix(".sp"), text)
+    return model.ngspice(folder, bench.removesuffix(".sp"), text)
 
 
 THRESHOLD_NAMES = ["threshold_search_ok", "subadc_low_mv", "subadc_high_mv"]
 
 
 @pytest.mark.parametrize("high, low", [(0.2083, -0.2031), (0.1938, -0.1956)])
-def test_thresholds_found_either_way(tmp_path, monkeypatch, high, low):
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    output = run(tmp_path, "subadc_threshold.sp", "subadc", "ideal_subadc.sp",
+def test_thresholds_found_either_way(folder, high, low):
+    output = run(folder, "subadc_threshold.sp", "subadc", "ideal_subadc.sp",
                  f"high_threshold={high} low_threshold={low}")
     figures = model.figures_of(output, THRESHOLD_NAMES)
     assert figures["threshold_search_ok"] == 1
@@ -41,16 +47,14 @@ def test_thresholds_found_either_way(tmp_path, monkeypatch, high, low):
     assert figures["subadc_low_mv"] == pytest.approx(low * 1e3, abs=0.4)
 
 
-def test_threshold_outside_the_search_is_flagged(tmp_path, monkeypatch):
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    output = run(tmp_path, "subadc_threshold.sp", "subadc", "ideal_subadc.sp",
+def test_threshold_outside_the_search_is_flagged(folder):
+    output = run(folder, "subadc_threshold.sp", "subadc", "ideal_subadc.sp",
                  "high_threshold=0.26 low_threshold=-0.2")
     assert model.figures_of(output, THRESHOLD_NAMES)["threshold_search_ok"] == 0
 
 
-def test_comparator_noise_of_known_parts(tmp_path, monkeypatch):
-    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
-    output = run(tmp_path, "calcomp_noise.sp", "calcomp", "ideal_calcomp.sp")
+def test_comparator_noise_of_known_parts(folder):
+    output = run(folder, "calcomp_noise.sp", "calcomp", "ideal_calcomp.sp")
     gains = model.figures_of(output, ["span_gain", "attenuation", "first_gain", "store_ff"])
     pole = 1 / (2 * math.pi * 10e3 * 1e-12)
     assert gains["span_gain"] == pytest.approx(60 / math.hypot(1, 1e6 / pole), rel=1e-4)
@@ -62,6 +66,6 @@ def test_comparator_noise_of_known_parts(tmp_path, monkeypatch):
     white = 2 * 4 * model.BOLTZMANN * KELVIN * 10e3
     amplifier = math.sqrt(math.pi * white * pole * (1 - math.exp(-2 * math.pi * pole * 100e-9)))
     stored = math.sqrt(2 * model.BOLTZMANN * KELVIN / 100e-15) / 3
-    spectrum = model.read_spectrum(tmp_path / "comparator_noise.txt")
+    spectrum = model.read_spectrum(folder / "comparator_noise.txt")
     found = model.preamplifier_noise(spectrum, gains, 27)
     assert found == pytest.approx(math.hypot(amplifier / gains["span_gain"], stored), rel=0.01)
