@@ -6,6 +6,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+# simulations at a time in make crossed
+CROSSED_JOBS ?= 2
 
 .PHONY: all rtl ip layout plots test logic flow model records datasheet-plots stage stage-cpu check signoff crossed clean
 
@@ -83,10 +85,10 @@ signoff: all
 crossed: all
 	@mkdir -p build/crossed
 	@commit=$$(git rev-parse --short HEAD); changed=$$(git status --short ip/ benches/ | grep -q . && echo --local-changes); \
-	/usr/bin/time -o build/crossed/cpu.txt -f "%U %S" $(SIGNOFF) run corners/crossed.toml -j 2; status=$$?; \
+	/usr/bin/time -o build/crossed/cpu.txt -f "%U %S" $(SIGNOFF) run corners/crossed.toml -j $(CROSSED_JOBS); status=$$?; \
 	seconds=$$(tail -n 1 build/crossed/cpu.txt | awk '{print $$1 + $$2}'); \
 	$(PYTHON) scripts/crossed_table.py build/signoff/crossed/spec/values.csv corners/crossed.toml \
-		--record doc/crossed_corners.rst --commit $$commit --cpu-seconds $$seconds $$changed || status=1; \
+		--record doc/crossed_corners.rst --commit $$commit --cpu-seconds $$seconds --jobs $(CROSSED_JOBS) $$changed || status=1; \
 	exit $$status
 
 check: test signoff

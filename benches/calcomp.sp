@@ -1,94 +1,120 @@
-calibration comparator offset referred to the residue
+calibration comparator driven by the signal path through calibration comparisons from power-up
+.include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/calcomp.sp
-.param x=0
+.include $ROOT/ip/ota_main.sp
+.include $ROOT/ip/ota_aux.sp
+.include $ROOT/ip/switch_tg.sp
+.include $ROOT/ip/trim_coupling.sp
+.include $ROOT/ip/route_main.sp
+.include $ROOT/ip/route_aux.sp
+.include $ROOT/ip/calcomp_preamp.sp
+.include $ROOT/ip/strongarm.sp
+.include $ROOT/ip/gate_inv.sp
+.include $ROOT/ip/gate_nand2.sp
+.include $ROOT/ip/gate_nor2.sp
+.param step_first=8m
 
-vdd vdd 0 {vdd}
-iib vdd ib 10u
+* supply ramp, bias, and references behind the largest source impedance that the datasheet allows
+vdd vdd 0 pwl(0 0 200n {vdd})
+iibm vdd ibm 10u
+iiba vdd iba 10u
+iibc vdd ibc 10u
+vrps refp_s 0 1.3
+rrp refp_s refp 35
+crp refp 0 200p
+vrns refn_s 0 0.5
+rrn refn_s refn 35
+crn refn 0 200p
+vcms vcm_s 0 0.9
+rcm vcm_s vcm 35
+ccm vcm 0 200p
 
-* references and common mode through 50 ohm, decoupled
-vrefp refp_src 0 1.3
-rrefp refp_src refp 50
-crefp refp 0 100p
-vrefn refn_src 0 0.5
-rrefn refn_src refn 50
-crefn refn 0 100p
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 50
-cvcm vcm 0 100p
+* Phases as the clock generator makes them, scaled with the supply ramp: p1 from 2.3 ns to 51.6 ns,
+* p2 from 52.3 ns to 101.6 ns, and p1e and p2e falling 1.1 ns before them.
+vu1 u1 0 pulse(0 1 2.3n 0.2n 0.2n 49.1n 100n)
+vu1e u1e 0 pulse(0 1 2.3n 0.2n 0.2n 48n 100n)
+vu2 u2 0 pulse(0 1 52.3n 0.2n 0.2n 49.1n 100n)
+vu2e u2e 0 pulse(0 1 52.3n 0.2n 0.2n 48n 100n)
+bp1 p1 0 v = v(vdd)*v(u1)
+bp1b p1b 0 v = v(vdd)*(1 - v(u1))
+bp1e p1e 0 v = v(vdd)*v(u1e)
+bp1eb p1eb 0 v = v(vdd)*(1 - v(u1e))
+bp2 p2 0 v = v(vdd)*v(u2)
+bp2b p2b 0 v = v(vdd)*(1 - v(u2))
+bp2e p2e 0 v = v(vdd)*v(u2e)
+bp2eb p2eb 0 v = v(vdd)*(1 - v(u2e))
 
-* phases, 200 ps edges
-vp1 p1 0 pulse(0 {vdd} 1.9n 0.2n 0.2n 49.1n 100n)
-vp1b p1b 0 pulse({vdd} 0 1.9n 0.2n 0.2n 49.1n 100n)
-vp2 p2 0 pulse(0 {vdd} 52.2n 0.2n 0.2n 48.5n 100n)
-vp2b p2b 0 pulse({vdd} 0 52.2n 0.2n 0.2n 48.5n 100n)
-vp2e p2e 0 pulse(0 {vdd} 52.2n 0.2n 0.2n 47.8n 100n)
-vp2eb p2eb 0 pulse({vdd} 0 52.2n 0.2n 0.2n 47.8n 100n)
+* Calibration controls as the p1 latches pass them, 1 ns after each clock: A stores minus full
+* scale with auto-zero, B compares plus full scale, R strobes the latch while plus full scale is
+* sampled again.
+vuplus u_plus 0 pulse(0 1 103.3n 0.2n 0.2n 199.8n 300n)
+vuaz u_az 0 pulse(0 1 3.3n 0.2n 0.2n 99.8n 300n)
+vustb u_strobe 0 pulse(0 1 203.3n 0.2n 0.2n 99.8n 300n)
+bplus plus 0 v = v(vdd)*v(u_plus)
+baz az_en 0 v = v(vdd)*v(u_az)
+bstb strobe_en 0 v = v(vdd)*v(u_strobe)
+vcal cal 0 pwl(0 0 200n {vdd})
+vcalb calb 0 0
 
-* clocks 0 and 1 store minus full scale, clock 2 compares plus full scale, clock 3 strobes
-vaz az_en 0 pwl(0 {vdd} 202.3n {vdd} 202.5n 0)
-vplus plus 0 pwl(0 0 202.3n 0 202.5n {vdd} 302.3n {vdd} 302.5n 0)
-vstrobe strobe_en 0 pwl(0 0 302.3n 0 302.5n {vdd} 402.3n {vdd} 402.5n 0)
+* sampling bus from the references, crossed for minus full scale, through the input switches
+* The search shifts plus full scale by x/2, which moves the compared residue by about x.
+bspf spf 0 v = v(vdd)*v(u_plus)
+bspfb spfb 0 v = v(vdd)*(1 - v(u_plus))
+bsmf smf 0 v = v(vdd)*(1 - v(u_plus))
+bsmfb smfb 0 v = v(vdd)*v(u_plus)
+bxp refp_x refp v = 0.25*v(x)
+bxn refn_x refn v = -0.25*v(x)
+xmpp refp_x vsp spf spfb vdd 0 switch_tg wn=24 wp=48
+xmpn refn_x vsn spf spfb vdd 0 switch_tg wn=24 wp=48
+xmmp refn vsp smf smfb vdd 0 switch_tg wn=24 wp=48
+xmmn refp vsn smf smfb vdd 0 switch_tg wn=24 wp=48
 
-* main outputs shorted in p1, the residue in p2
-vmp mp_src 0 pwl(0 0.9 52.5n 0.9 52.7n 0.5 102n 0.5 102.2n 0.9 152.5n 0.9 152.7n 0.5 202n 0.5 202.2n 0.9
-+ 252.5n 0.9 252.7n {0.9+(0.8+x)/2} 302n {0.9+(0.8+x)/2} 302.2n 0.9)
-vmn mn_src 0 pwl(0 0.9 52.5n 0.9 52.7n 1.3 102n 1.3 102.2n 0.9 152.5n 0.9 152.7n 1.3 202n 1.3 202.2n 0.9
-+ 252.5n 0.9 252.7n {0.9-(0.8+x)/2} 302n {0.9-(0.8+x)/2} 302.2n 0.9)
-rmp mp_src mp 300
-rmn mn_src mn 300
-vap ap_src 0 0.9
-rap ap_src ap 300
-van an_src 0 0.9
-ran an_src an 300
+* DAC forced as in calibration, d = +1 with plus and -1 without
+bdp dacp 0 v = v(vdd)*v(u2)*v(u_plus)
+bdpb dacpb 0 v = v(vdd)*(1 - v(u2)*v(u_plus))
+bdn dacn 0 v = v(vdd)*v(u2)*(1 - v(u_plus))
+bdnb dacnb 0 v = v(vdd)*(1 - v(u2)*(1 - v(u_plus)))
+vdz dacz 0 0
+bdzb daczb 0 v = v(vdd)
 
-xdut mp mn ap an refp refn vcm ib p1 p1b p2 p2b p2e p2eb plus az_en strobe_en cmp vdd 0 calcomp
+* trim code 16
+bt4 t4 0 v = v(vdd)
+vt4b t4b 0 0
+vt3 t3 0 0
+bt3b t3b 0 v = v(vdd)
+vt2 t2 0 0
+bt2b t2b 0 v = v(vdd)
+vt1 t1 0 0
+bt1b t1b 0 v = v(vdd)
+vt0 t0 0 0
+bt0b t0b 0 v = v(vdd)
+
+xpath vsp vsn refp refn vcm ibm iba p1 p1b p1e p1eb p2 p2b p2e p2eb
++ dacp dacpb dacz daczb dacn dacnb cal calb t0 t1 t2 t3 t4 t0b t1b t2b t3b t4b
++ outmp outmn outap outan outmp outmn outap outan resmp resmn resap resan vdd 0 signal_path
+xdut outmp outmn outap outan refp refn vcm ibc p1 p1b p2 p2b p2e p2eb plus az_en strobe_en cmp vdd 0 calcomp
+
+* Successive approximation of the shift x, from the third comparison on
+* The first two comparisons run while the common-mode loops settle, and their decisions are not used.
+* After each later strobe a 10 ns current pulse moves x by the step, down where the comparator found
+* the span too large and up otherwise, and the step halves every comparison. The first step is large
+* enough to follow a stage whose trim array is far from calibrated at code 16.
+vuwin u_win 0 pulse(0 1 836n 0.2n 0.2n 9.8n 300n)
+bpump 0 x i = v(u_win)*{step_first}*pow(0.5, floor((time - 600n)/300n))*1e-4*(v(cmp) > 0.5*v(vdd) ? -1 : 1)
+cx x 0 1p
+rx x 0 1e12
+
+.options method=gear reltol=1e-3
+.save v(p1) v(p2e) v(plus) v(az_en) v(strobe_en) v(outmp) v(outmn) v(outap) v(outan) v(refp) v(refn) v(cmp) v(x) i(vdd)
 
 .control
-save cmp i(vdd)
-
-* The search spans twice the limit, so an offset beyond it ends near 1 mV and still fails. Eight halvings
-* leave an 8 uV bracket.
-let lo = -1e-3
-let hi = 1e-3
-let lo_moved = 0
-let hi_moved = 0
-
-* Every run opens a new plot, so the search keeps its bounds in the constant plot.
-let step = 0
-while step < 8
-  let mid = (lo + hi)/2
-  alterparam x = $&mid
-  * reset restarts the analysis time, so the run reports it before each one
-  rusage time
-  reset
-  * 200 ps steps keep the result within one bracket of a 50 ps run, at a third of the CPU time
-  tran 200p 400n
-  meas tran decision find v(cmp) at=390n
-  set decision_text = $&decision
-  * supply current in the quiet half of a clock, the same in every run because x acts only later
-  meas tran idd avg i(vdd) from=160n to=195n
-  let idd_ua = -idd*1e6
-  set idd_text = $&idd_ua
-  setplot const
-  if $decision_text > 0.9
-    let hi = mid
-    let hi_moved = 1
-  else
-    let lo = mid
-    let lo_moved = 1
-  end
-  let step = step + 1
-end
-let offset_signed_mv = (lo + hi)/2*1e3
-let offset_mv = abs(offset_signed_mv)
-* both decisions seen, so the offset lies inside the range
-let sign_ok = lo_moved * hi_moved
-
-echo "sign_ok = $&sign_ok"
-echo "offset_mv = $&offset_mv"
-echo "offset_signed_mv = $&offset_signed_mv"
-echo "calcomp_idd_ua = $idd_text"
-* CPU time of the analyses, for the README
+* nine comparisons after the first two, to the last strobe
+tran 1n 3260n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata calcomp.txt v(p1) v(p2e) v(plus) v(az_en) v(strobe_en) v(outmp) v(outmn) v(outap) v(outan) v(refp) v(refn) v(cmp) v(x)
+* CPU time of the analysis, for the README
 rusage time
 .endc
 .end

@@ -12,6 +12,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import calcomp_post  # noqa: E402
 import fixed_code  # noqa: E402
 import model_run  # noqa: E402
 import wrdata  # noqa: E402
@@ -365,6 +366,17 @@ def run_bench_deck(folder, name, source, header, netlist, cells, names, control=
     return figures_of(ngspice(folder, name, text), names)
 
 
+def run_comparator(folder, header, netlist, cells):
+    """Offset of the calibration comparator as the signal path drives it, from its own bench."""
+    waveforms = pathlib.Path(folder) / "calcomp.txt"
+    waveforms.unlink(missing_ok=True)
+    ngspice(folder, "calcomp", command_deck((ROOT / "benches" / "calcomp.sp").read_text(), header, netlist, cells))
+    try:
+        return calcomp_post.figures(waveforms)
+    except calcomp_post.MeasurementError as error:
+        raise MeasurementError(f"the calcomp run: {error}") from error
+
+
 def write_parameters(path, values, coupling, coupling_cal):
     lines = [f"{name} {value:.10g}" for name, value in values.items()]
     lines.append("coupling " + " ".join(f"{value:.10g}" for value in coupling))
@@ -381,7 +393,7 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run(folder):
+def run(folder, trim_only=False):
     env = environment()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     vdd, temperature = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
@@ -392,12 +404,14 @@ def run(folder):
     # coupling network and trim steps
     coupling, coupling_cal, unit = run_coupling(folder, header, netlist, vdd)
     result.update(trim_figures(coupling))
+    if trim_only:
+        return result
 
     # loops, noise estimate and comparator offset, from the committed benches' networks
     loops = run_bench_deck(folder, "loops", "loops.sp", header, netlist, cells,
                            ["loop_gain_main", "ugf_main_hz", "loop_gain_aux", "ugf_aux_hz"], LOOP_CONTROL)
     noise = run_bench_deck(folder, "noise", "noise.sp", header, netlist, cells, ["input_uv"])
-    calcomp = run_bench_deck(folder, "calcomp", "calcomp.sp", header, netlist, cells, ["offset_signed_mv"])
+    calcomp = run_comparator(folder, header, netlist, cells)
     spectrum_path = pathlib.Path(folder) / "comparator_noise.txt"
     spectrum_path.unlink(missing_ok=True)
     calcomp_noise = run_bench_deck(folder, "calcomp_noise", "calcomp_noise.sp", header, netlist, cells,
@@ -469,10 +483,14 @@ def run(folder):
     return result
 
 
-def main():
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments not in ([], ["--trim-only"]):
+        print(f"usage: model.py [--trim-only], not {' '.join(arguments)}", file=sys.stderr)
+        return 2
     folder = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model_")
     try:
-        figures = run(folder)
+        figures = run(folder, trim_only=bool(arguments))
     except Exception as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

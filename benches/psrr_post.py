@@ -12,29 +12,59 @@ import stage_post  # noqa: E402
 
 RIPPLE = 0.020
 TONE = 1e6
-START = 1.2e-6
-STOP = 2.2e-6
+PERIOD = 1 / TONE
+# The first ripple period is left out: its first residue was amplified before the ripple began.
+SKIPPED_PERIODS = 1
+FITTED_PERIODS = 2
+# Two periods at 10 MS/s
+MIN_SAMPLES = 20
+# Written by benches/psrr.sp, which sets the onset
+ONSET_FILE = "psrr_onset.txt"
+ONSET_NAME = "ripple_onset"
 
 
-def tone_amplitude(times, values):
-    """Least-squares amplitude of the ripple tone, with the offset and a linear drift removed.
+def read_onset(path):
+    """Ripple onset in seconds, from the line "ripple_onset VALUE" that the deck writes."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise stage_post.MeasurementError(f"cannot read the ripple onset: {error}") from error
+    fields = text.split()
+    if len(fields) != 2 or fields[0] != ONSET_NAME:
+        raise stage_post.MeasurementError(f"{path} does not hold '{ONSET_NAME} VALUE': {text!r}")
+    try:
+        onset = float(fields[1])
+    except ValueError as error:
+        raise stage_post.MeasurementError(f"unparsed ripple onset in {path}: {fields[1]!r}") from error
+    if not math.isfinite(onset) or onset <= 0:
+        raise stage_post.MeasurementError(f"ripple onset {fields[1]} in {path} is not a positive time")
+    return onset
 
-    The common-mode loops are still settling when the ripple starts, and without the drift term
-    their slow tail leaks into the tone.
+
+def fit_window(onset):
+    return onset + SKIPPED_PERIODS * PERIOD, onset + (SKIPPED_PERIODS + FITTED_PERIODS) * PERIOD
+
+
+def tone_fit(times, values, onset):
+    """Least-squares sine and cosine parts of the tone in the ripple's own phase, with an offset and a linear
+    drift removed. A residue that follows the supply gives a positive sine part.
     """
-    if len(times) < 10:
-        raise stage_post.MeasurementError(f"only {len(times)} samples for the tone fit")
+    if len(times) < MIN_SAMPLES:
+        raise stage_post.MeasurementError(f"only {len(times)} samples for the tone fit, {MIN_SAMPLES} needed "
+                                          f"(the run must reach {FITTED_PERIODS} ripple periods past the first)")
     times = np.asarray(times)
-    phase = 2 * math.pi * TONE * times
+    phase = 2 * math.pi * TONE * (times - onset)
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase), times - times.mean()])
     coefficients, *_ = np.linalg.lstsq(basis, np.asarray(values), rcond=None)
-    return math.hypot(coefficients[0], coefficients[1])
+    return coefficients[0], coefficients[1]
 
 
-def psrr_db(converted):
-    window = [c for c in converted if START <= c["sample"] < STOP]
-    amplitude = tone_amplitude([c["sample"] for c in window], [c["residue"] for c in window])
-    input_referred = max(amplitude / 2, 1e-12)
+def psrr_db(converted, onset):
+    start, stop = fit_window(onset)
+    window = [c for c in converted if start <= c["sample"] < stop]
+    sine, cosine = tone_fit([c["sample"] for c in window], [c["residue"] for c in window], onset)
+    input_referred = max(math.hypot(sine, cosine) / 2, 1e-12)
     return 20 * math.log10(RIPPLE / input_referred)
 
 
@@ -42,8 +72,9 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         logic_high = float(os.environ.get("SIGNOFF_VDD_LOGIC", os.environ["SIGNOFF_VDD"]))
+        onset = read_onset(os.path.join(folder, ONSET_FILE))
         _, converted = stage_post.conversions(stage_post.load(os.path.join(folder, "psrr.txt")), logic_high)
-        print(f"psrr_db = {psrr_db(converted):.6g}")
+        print(f"psrr_db = {psrr_db(converted, onset):.6g}")
     except (stage_post.MeasurementError, KeyError, ValueError) as error:
         print(f"psrr_post: {error}", file=sys.stderr)
         return 1

@@ -3,21 +3,21 @@ residue stage: power-up, calibration with cal_ctrl, span and staircase
 .include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/subadc.sp
 .include $ROOT/ip/calcomp.sp
-.param vcm_level=0.9 vref_half=0.4
+.param vcm_level=0.9 vref_half=0.4 rsource=35
 
 * supplies ramp up together
 vdd vdd 0 pwl(0 0 200n {vdd})
 vlogic vdd_logic 0 pwl(0 0 200n {vdd_logic})
 
-* references behind a source impedance with decoupling
+* references behind the largest source impedance that the datasheet allows, with decoupling
 vrp refp_s 0 {vcm_level+vref_half}
-rrp refp_s refp 20
+rrp refp_s refp {rsource}
 crp refp 0 200p
 vrn refn_s 0 {vcm_level-vref_half}
-rrn refn_s refn 20
+rrn refn_s refn {rsource}
 crn refn 0 200p
 vcmr vcm_s 0 {vcm_level}
-rcm vcm_s vcm 20
+rcm vcm_s vcm {rsource}
 ccm vcm 0 200p
 iref vdd iref 10u
 

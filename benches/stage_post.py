@@ -213,6 +213,12 @@ def figures(data, supply, logic_high):
     return result
 
 
+def print_figures(result):
+    """Each figure as the 'name = number' line that signoff reads."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -222,8 +228,7 @@ def main():
     except (MeasurementError, KeyError, ValueError) as error:
         print(f"stage_post: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

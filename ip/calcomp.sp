@@ -48,7 +48,7 @@ xazcm azcm1 az_enb azcm vdd vss gate_nor2
 xazcmb azcm azcmb vdd vss gate_inv
 xazp sp vcm azcm azcmb vdd vss switch_tg wn=0.42 wp=0.42 $ minimum, least charge
 xazn sn vcm azcm azcmb vdd vss switch_tg wn=0.42 wp=0.42
-xazd sp sn az azb vdd vss switch_tg wn=0.42 wp=0.42 $ 40 ns to share the charge
+xazd sp sn az azb vdd vss switch_tg wn=2 wp=4 $ settles the summing nodes within 10 ns at ss_cold
 
 * preamplifier and latch
 xpre sp sn lp ln ib vcm az azb azcm azcmb p2e p2eb vdd vss calcomp_preamp

@@ -151,12 +151,12 @@ def render(corners, rows, values, netlists, description):
     return "\n".join(lines)
 
 
-def describe(commit, cpu_seconds, local_changes):
-    text = f"From ``signoff run corners/crossed.toml -j 2`` on commit {commit}"
+def describe(commit, cpu_seconds, local_changes, jobs=2):
+    text = f"From ``signoff run corners/crossed.toml -j {jobs}`` on commit {commit}"
     if local_changes:
         text += ", with local changes under ``ip/`` or ``benches/``"
     if cpu_seconds is not None:
-        text += f", {cpu_seconds / 60:.0f} CPU minutes with two simulations at a time"
+        text += f", {cpu_seconds / 60:.0f} CPU minutes with at most {jobs} simulations at a time"
     return text + "."
 
 
@@ -178,11 +178,12 @@ def main(argv=None):
     parser.add_argument("--commit", default="(not given)")
     parser.add_argument("--cpu-seconds", type=float)
     parser.add_argument("--local-changes", action="store_true")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
         corners, rows = read_config(args.config)
         values, netlists = read_values(args.values, corners, rows)
-        block = render(corners, rows, values, netlists, describe(args.commit, args.cpu_seconds, args.local_changes))
+        block = render(corners, rows, values, netlists, describe(args.commit, args.cpu_seconds, args.local_changes, args.jobs))
         if args.record:
             write_record(args.record, block)
         else:

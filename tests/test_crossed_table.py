@@ -45,7 +45,8 @@ def test_known_table(tmp_path, capsys):
                            "settling,ss_cold_lowrc,0.0061,%,schematic\n",
         "--commit", "abc1234", "--cpu-seconds", "600")
     text = capsys.readouterr().out
-    assert text.startswith("From ``signoff run corners/crossed.toml -j 2`` on commit abc1234, 10 CPU minutes")
+    assert text.startswith("From ``signoff run corners/crossed.toml -j 2`` on commit abc1234, 10 CPU minutes with at "
+                           "most 2 simulations at a time.")
     assert "Every figure comes from the schematic netlist." in text
     table = {cells[0]: cells[1:] for cells in (re.split(r"\s{2,}", line) for line in text.splitlines())}
     assert table["Row"] == ["Unit", "Limit", "ss_cold_lowrc", "ff_cold_highv", "Worst"]
@@ -106,3 +107,10 @@ def test_record_markers(tmp_path):
     record.write_text("Title\n")
     with pytest.raises(SystemExit, match="no results markers"):
         run(tmp_path, HEADER + "pm_main,ss_cold_lowrc,81.2,deg,schematic\n", "--record", str(record))
+
+
+def test_jobs_in_the_description(tmp_path, capsys):
+    run(tmp_path, HEADER + "pm_main,ss_cold_lowrc,81.2,deg,schematic\n", "--commit", "abc1234",
+        "--cpu-seconds", "120", "--jobs", "5")
+    assert capsys.readouterr().out.startswith("From ``signoff run corners/crossed.toml -j 5`` on commit abc1234, "
+                                              "2 CPU minutes with at most 5 simulations at a time.")

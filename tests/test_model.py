@@ -242,3 +242,16 @@ def test_command_deck_swaps_leaf_cells_for_the_netlist():
 def test_command_deck_without_control_block_fails():
     with pytest.raises(model.MeasurementError):
         model.command_deck("title\nv1 a 0 1\n.end\n", "/h", "/n", set(), control=".control\n.endc")
+
+
+def test_unknown_argument_is_refused(capsys):
+    assert model.main(["--trim"]) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+def test_trim_only_run_needs_the_signoff_environment(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main(["--trim-only"]) == 1
+    assert "must be set" in capsys.readouterr().err
