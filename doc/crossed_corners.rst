@@ -77,6 +77,9 @@ bias have no testbench of their own, and ``settling`` stands for both because it
    * - ``switch``
      - switch_tg
      - switch_resistance
+   * - ``small_switches``
+     - the small switches, each on its own node's capacitance
+     - short_settling, select_settling, trim_select_settling, adder_switch_settling
    * - ``loops``
      - both amplifiers in the signal path
      - pm_main, pm_aux, pm_cm_main, pm_cm_aux
@@ -93,7 +96,7 @@ bias have no testbench of their own, and ``settling`` stands for both because it
      - subadc
      - subadc_function
    * - ``calcomp``
-     - calcomp
+     - calcomp driven by the signal path through calibration comparisons
      - cal_offset
    * - ``settling``
      - whole stage with clockgen and bias
@@ -121,31 +124,50 @@ ff_hot_lowv_highrc (8.1 mV) and the auxiliary common-mode loop in the sample pha
 (63.2 degrees). Most of its time went into a 3001-point DC sweep of a block bench that has since been
 replaced by ``loops``.
 
+The run before the one below (commit fba1cb9, 20 ohm references in the comparator bench, 128 CPU
+minutes with two simulations at a time) met every row that it measured, with cal_offset at 0.277 mV at
+worst (fs_hot_highv), but left the three trim rows without a value. The model bench had grown loops, noise,
+comparator and whole-stage runs, while this configuration still gave it the coupling network alone, so its
+loop run found no amplifier and failed at every corner. Here the model bench now runs with ``--trim-only``,
+which stops after the coupling network.
+
+In the run below the comparator is the tightest block. Its offset, driven by the signal path with the
+references behind 35 ohm, reaches 0.39 mV at fs_hot_highv and 0.25 mV at sf_hot_highv and
+ff_hot_lowv_highrc, against 0.5 mV. At the four signed-off corners the same bench, with the wider search
+that came after this run, gave 0.11 mV at worst (ff_hot, dev runs of 022668c).
+
 Results
 -------
 
 .. crossed results start: written by scripts/crossed_table.py
 
-From ``signoff run corners/crossed.toml -j 3`` on a clean export of commit 68d108a, 99 CPU minutes with three simulations at a time (38 minutes of wall time). Both amplifiers are their extracted layouts in every bench; signoff names a bench ``schematic`` when it also holds schematic blocks (switches, capacitor arrays), and ``configured`` when it holds only the drawn cells.
+From ``signoff run corners/crossed.toml -j 5`` on commit 069bc59, 120 CPU minutes with at most 5 simulations at a time. Figures come from these netlists: configured, schematic.
 
-=================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
-Row                Unit    Limit         ss_cold_lowrc  ff_hot_lowv_highrc  sf_cold    fs_cold    sf_hot_highv  fs_hot_highv  ff_cold_highv  Worst
-=================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
-switch_resistance  ohm     at most 1000  844.1          341.4               696.5      401.9      293.7         245.4         192.3          844.1 (ss_cold_lowrc)
-pm_main            deg     at least 55   83.88          85.21               91.44      84.15      86.73         80.54         90.66          80.54 (fs_hot_highv)
-pm_aux             deg     at least 55   102.2          95.18               104.1      97.86      91.52         90.25         90.01          90.01 (ff_cold_highv)
-pm_cm_main         deg     at least 55   92.87          129.3               113.4      148.1      115.5         144.7         123            92.87 (ss_cold_lowrc)
-pm_cm_aux          deg     at least 55   71.82          69.39               69.93      69.22      67.9          66.7          66.42          66.42 (ff_cold_highv)
-pm_servo_main      deg     at least 55   91.28          90.68               90.77      90.74      90.77         90.67         90.37          90.37 (ff_cold_highv)
-pm_replica_aux     deg     at least 55   79.7           79.39               80.58      78.58      81.31         77.75         77.55          77.55 (ff_cold_highv)
-noise              uV rms  at most 250   156.7          182.3               148.8      152.1      200.3         200.2         162.3          200.3 (sf_hot_highv)
-main_common_mode   mV      at most 10    3.647          5.54                1.845      6.532      4.41          0.5306        2.607          6.532 (fs_cold)
-aux_common_mode    mV      at most 10    5.934          6.434               6.633      6.468      8.754         8.25          8.805          8.805 (ff_cold_highv)
-main_memory        %       at most 0.05  0.002014       0.0005207           4.599e-05  2.648e-05  2.547e-06     3.929e-05     1.79e-07       0.002014 (ss_cold_lowrc)
-subadc_function    codes   at most 0     0              0                   0          0          0             0             0              0 (ss_cold_lowrc)
-cal_offset         mV      at most 0.5   0.03516        0.05078             0.02734    0.01953    0.04297       0.04297       0.03516        0.05078 (ff_hot_lowv_highrc)
-settling           %       at most 0.05  0.0003228      0.0004714           0.0003299  0.0008678  0.0006402     0.00029       0.0005145      0.0008678 (fs_cold)
-=================  ======  ============  =============  ==================  =========  =========  ============  ============  =============  ============================
+=====================  ======  ==============  =============  ==================  =========  =========  ============  ============  =============  ============================
+Row                    Unit    Limit           ss_cold_lowrc  ff_hot_lowv_highrc  sf_cold    fs_cold    sf_hot_highv  fs_hot_highv  ff_cold_highv  Worst
+=====================  ======  ==============  =============  ==================  =========  =========  ============  ============  =============  ============================
+trim_step_min          %       at least 0.025  0.05182        0.06534             0.0585     0.0585     0.0585        0.0585        0.0585         0.05182 (ss_cold_lowrc)
+trim_step_max          %       at most 0.075   0.0524         0.06556             0.05875    0.05875    0.05875       0.05875       0.05875        0.06556 (ff_hot_lowv_highrc)
+trim_range             %       at least 1.5    1.616          2.029               1.817      1.817      1.817         1.817         1.818          1.616 (ss_cold_lowrc)
+switch_resistance      ohm     at most 1000    844.1          341.4               696.5      401.9      293.7         245.4         192.3          844.1 (ss_cold_lowrc)
+short_settling         ns      at most 25      6.953          3.529               6.75       3.717      2.032         1.884         1.26           6.953 (ss_cold_lowrc)
+select_settling        ns      at most 25      2.075          2.448               2.476      1.736      2.601         2.188         1.733          2.601 (sf_hot_highv)
+trim_select_settling   ns      at most 25      3.117          4.014               3.895      2.731      4.084         3.438         2.725          4.084 (sf_hot_highv)
+adder_switch_settling  ns      at most 25      7.484          5.706               9.663      4.719      3.45          3.164         2.183          9.663 (sf_cold)
+pm_main                deg     at least 55     83.88          85.2                91.44      84.14      86.73         80.53         90.66          80.53 (fs_hot_highv)
+pm_aux                 deg     at least 55     102.2          95.17               104.1      97.86      91.52         90.24         90.01          90.01 (ff_cold_highv)
+pm_cm_main             deg     at least 55     92.91          129.4               113.5      148.1      115.5         144.7         123.1          92.91 (ss_cold_lowrc)
+pm_cm_aux              deg     at least 55     71.82          69.39               69.93      69.22      67.9          66.7          66.42          66.42 (ff_cold_highv)
+pm_servo_main          deg     at least 55     91.28          90.68               90.77      90.74      90.77         90.67         90.37          90.37 (ff_cold_highv)
+pm_replica_aux         deg     at least 55     79.7           79.39               80.58      78.58      81.31         77.75         77.55          77.55 (ff_cold_highv)
+noise                  uV rms  at most 250     156.7          182.3               148.8      152.1      200.3         200.1         162.3          200.3 (sf_hot_highv)
+main_common_mode       mV      at most 10      3.655          5.541               1.845      6.534      4.422         0.5475        2.618          6.534 (fs_cold)
+aux_common_mode        mV      at most 10      5.935          6.431               6.633      6.468      8.751         8.239         8.807          8.807 (ff_cold_highv)
+main_memory            %       at most 0.05    0.002015       0.0005255           4.609e-05  2.802e-05  2.546e-06     3.918e-05     1.79e-07       0.002015 (ss_cold_lowrc)
+subadc_function        codes   at most 0       0              0                   0          0          0             0             0              0 (ss_cold_lowrc)
+cal_offset             mV      at most 0.5     0.1393         0.2435              0.06243    0.05441    0.2492        0.3933        0.1405         0.3933 (fs_hot_highv)
+settling               %       at most 0.05    0.0002572      0.0006269           0.0002657  0.0008657  0.0006491     0.0002796     0.0001466      0.0008657 (fs_cold)
+=====================  ======  ==============  =============  ==================  =========  =========  ============  ============  =============  ============================
 
 Every row is met at every crossed corner.
 

@@ -274,10 +274,62 @@ Calibration one code high at ss_cold
    auxiliary outputs at code 16 and ss_cold swing only +0.31 and -0.33 mV at plus and minus full scale
    (model bench's fixed-code run), so even a grossly wrong weight on CX could not move the decision by
    0.7 mV. The reference difference at every fall of p2e in the stage run at ss_cold is 0.79953 V during
-   calibration and during the staircase alike, so the comparator's 2 vref does not droop. What is left is
-   the comparator in the stage's own surroundings (its main outputs from the amplifier instead of ideal
-   sources through 300 ohm, the phases from clockgen, the controls through the p1 latches). The next step
-   is to drive the comparator bench with the stage's recorded waveforms at ss_cold.
+   calibration and during the staircase alike, so the comparator's 2 vref does not droop. What was left
+   was the comparator in the stage's own surroundings.
+
+   The cause was the auto-zero short across the summing nodes, a transmission gate of 0.42 um a side
+   (51 kohm at ss_cold). Each summing node carries about 340 fF. Cycle A starts with the main outputs
+   slewing from their p1 short to minus full scale, which kicks the summing nodes through CMa, and that
+   short needed 84 ns at ss_cold to settle them to 1e-4 (16 ns at tt, ``small_switches``). Part of the kick
+   was therefore still stored when auto-zero released. Driven by the signal path (``calcomp``, next entry),
+   the comparator with that short was off by -0.52 mV at ss_cold and by -0.017 mV at tt (dev runs), where its
+   old bench gave 0.066 mV. The short is now 2/4 um, which settles in 9 ns at ss_cold. The bench then gives
+   +0.084 mV at ss_cold, and the stage at ss_cold latches code 16 with -0.0095 % (dev run with 20 ohm references).
+
+   We left the three shorts between the preamplifier stages at minimum size. Their nodes are smaller, and
+   what they leave is divided by the gain in front of them. Widening them as well gave 0.016 mV at ss_cold
+   against 0.047 mV, but 0.20 mV against 0.06 mV in one of six mismatch samples at tt, because their larger
+   charge no longer cancels between the two sides (dev runs of ``calcomp``).
+
+Comparator bench that saw only the static offset
+   The first ``calcomp`` bench stepped ideal main outputs 0.3 ns after p2 rose, while the vcm ties were still
+   closed, and held the auxiliary outputs still, so the short had nothing to settle. It measured 0.066 mV at
+   ss_cold where the comparator in the stage was off by about 0.6 mV. The bench now runs the signal path,
+   with both amplifiers and ideal phases, from power-up through calibration comparisons at trim code 16.
+   Cycle A samples the crossed references, B the references straight and R strobes the latch, as the logic
+   orders them, so every cycle A starts with the main amplifier slewing from the previous cycle. A small
+   voltage in series with the references on the plus side shifts plus full scale, and a successive
+   approximation of that shift over nine comparisons brings the span to the point where the decision
+   turns. ``benches/calcomp_post.py`` reads the span that the comparator's capacitors take in cycles A and B,
+   less 2 vref, and the offset is the middle of the tightest pair of opposite decisions.
+
+   Two things in the first cut of this bench moved its figure. The first comparison after power-up ran
+   while the common-mode loops settled, and its span was off by up to 1.3 mV (tt, one mismatch sample), so a
+   wrong first decision sent the search out of its range. The first two comparisons are now left out. With
+   the old short, the figure also depended on the path of the search (-0.52 mV at ss_cold with a first step
+   of 0.6 mV and -0.41 mV with 1 mV), because a short that has not settled carries part of the previous
+   cycles into the next store. The wider short removed that dependence (+0.084 and +0.075 mV at ss_cold, dev runs).
+
+Calibration one code off behind a weak reference
+   Every bench drove refp, refn and vcm through 20 ohm with 200 pF, and nothing stated what the stage needs
+   from them. Through 50 ohm each, calibration latched code 15 with +0.057 % at tt and at ss_cold, where
+   code 16 gives -0.003 % and -0.0095 % (stage bench, dev runs). In calibration the crossed references are
+   the sampled input, while the DAC and the comparator take them in the amplify phase. They dip about 19 mV
+   early in the sample phase and recover with the source's time constant on 200 pF, so at the end of the
+   phase vref still lacks 16 uV at 30 ohm, 47 uV at 35 ohm, 103 uV at 40 ohm and 308 uV at 50 ohm (ss_cold).
+   The half-step shift of the comparisons absorbs this up to 38 ohm at tt and ss_cold, and 40 ohm already
+   failed at ss_cold. vcm alone through 1 kohm at ss_cold (300 ohm at tt) left code 16, so refp and refn set
+   the limit. The datasheet now requires at most 35 ohm with at
+   least 200 pF on each pin, and the stage and comparator benches run at 35 ohm.
+
+Comparator search too narrow for the trim fault
+   The planted trim fault halves the units of the trim's most significant bit, so at code 16 the span is
+   about 8 mV short. The comparator bench, which the model bench also runs, searched only +-2 mV around the
+   span at code 16, so under the fault every decision was high, the model bench stopped without its trim
+   steps, and the fault went uncaught (clean-clone run of 069bc59). A healthy stage is within about 1 mV there
+   at every corner. The search now starts with an 8 mV step and runs nine comparisons, which reaches +-16 mV
+   and ends with a 31 uV step, at a fifth more simulated time. Under the fault the model bench of 022668c
+then gave trim_step_min of -0.42 to -0.49 % at the four corners.
 
 Adder factor fitted on calibration conversions
    The stage bench fitted CA's held residue as the live sum plus k vm2 plus a step, over the conversions after

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who saw only the specification and the plan, and each
 finding below was shown with a failing case. A second set of cases (rows 12 to 15) was found later by
-reading the plan and the specification. Every fix is in the circuit, the logic or a bench, and no limit was
+reading the plan and the specification, and rows 23 to 26 came from driving each block as the finished stage
+drives it. Every fix is in the circuit, the logic or a bench, and no limit was
 eased. The last column names the run that covers the case, with figures from the sign-off run that the
 README names. Where that part is not built yet, the case
 stands in ``signoff/pending``.
@@ -195,3 +196,46 @@ amplifiers, unless the column says otherwise.
      - Each replica's gate has its own pin, joined at the stage, and ``replica`` opens the loop there with a
        series probe in both phases. 50 fF on cmref slows its p1 loop.
      - ``replica``: 90.7 degrees for the servo and 77.6 for the cmref replica at worst
+   * - 23
+     - The calibration comparator's auto-zero short across the summing nodes (0.42 um a side, 51 kohm at
+       ss_cold) left part of the main outputs' slew in cycle A stored when auto-zero released. Calibration
+       at ss_cold latched code 17 where code 16 gives about -0.011 % (stretch row 0.076 %).
+     - major
+     - The short is 2/4 um and settles the summing nodes in 9 ns at ss_cold, against 84 ns before. The shorts
+       between the preamplifier stages stay at minimum size, because widening them raised the offset under
+       mismatch.
+     - ``small_switches``: the short settles in 9.1 ns at ss_cold (``short_settling``, at most 25 ns).
+       ``stage`` at ss_cold latches code 16 with -0.0093 %, and the stretch row is 0.0093 % at worst over the
+       four corners.
+   * - 24
+     - The comparator bench stepped ideal main outputs while the vcm ties were still closed, so it saw only
+       the static offset (0.066 mV at ss_cold where the stage's comparator was off by about 0.6 mV), and the
+       model took its offset from it. No row covered the small switches.
+     - major
+     - ``calcomp`` runs the signal path from power-up through calibration comparisons, with both amplifiers
+       slewing from the previous cycle, and finds the span at which the decision turns. The model takes the
+       comparator offset from the same deck. ``small_switches`` gives each small switch class (auto-zero
+       short, comparator select, trim select, adder switch) a settling row at its own node's capacitance.
+     - ``calcomp``: ``cal_offset`` 0.234 mV at worst over 16 mismatch samples at tt, and
+       ``cal_offset_corners`` 0.11 mV at worst over the four corners (ff_hot, dev runs of 022668c, which
+       added that row). The four small-switch rows are 9.5 ns at worst (adder switch, ss_cold).
+   * - 25
+     - The PSRR fit started at the ripple onset, so its first residue was amplified before the ripple began
+       and the drift term traded with the tone over the single period (76.2 dB at tt).
+     - minor
+     - The fit drops the first ripple period and fits the next two, from a ripple onset of 1.2 us, once the
+       common-mode loops have settled at every corner. Moving the onset 0.3 us later moved the figure by
+       0.21 dB and 0.3 us earlier by 0.67 dB (74.31, 74.52 and 74.98 dB at tt, dev runs). That spread is the
+       scatter of single residues with the time steps around the p2e edge, about 6 uV against a 7.7 uV tone.
+     - ``psrr``: 71.3 dB at worst over 16 mismatch samples (tt sample 9).
+   * - 26
+     - The stage's requirement on its reference and vcm sources was stated nowhere, and the benches drove them
+       through 20 ohm. With refp, refn and vcm each through 50 ohm (200 pF kept), calibration latched code 15
+       with +0.057 % at tt and at ss_cold, where code 16 gives -0.003 % and -0.0095 % (stage bench, dev runs),
+       because the reference that calibration samples as its input moves between the phases.
+     - major
+     - The datasheet requires at most 35 ohm with at least 200 pF on each pin. Calibration still latched the
+       nearest code at 38 ohm at tt and ss_cold, and 40 ohm gave code 15 at ss_cold (dev runs). The stage and
+       comparator benches run at 35 ohm.
+     - ``stage`` at 35 ohm: code 16 at every corner (-0.0093 % to +0.0027 %). Over eight mismatch samples
+       the worst is 0.0405 %, where sample 1 latched code 15 one code off the nearest (``signoff/pending``).

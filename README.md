@@ -39,31 +39,31 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 8dabcdd, 73 minutes of wall time and 506 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 069bc59, 93 minutes of wall time and 663 CPU minutes on 8 cores. Every row was met, but `signoff/residue.toml` ended in SIGNOFF FAIL, because the planted trim fault was not caught: under it the model bench's comparator run found the span outside its search range and the bench gave no trim steps. The next commit widens that search (`doc/design_notes.rst`, Comparator search too narrow for the trim fault), and its runs of the trim fault gave trim_step_min of -0.42 to -0.49 % at the four corners, so the fault is caught (from `signoff run signoff/residue.toml --only faults`, whose verdict was not awaited). The whole of `.ci/run` was not rerun. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and three of the four planted faults were caught. Items not yet built or met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | met on the schematic |
-| gain error after calibration, worst mismatch sample | at most 0.15 | 0.025309 | % | tt sample 3 | 0.0010895 | 0.025309 | met on the schematic |
-| gain error after calibration, stretch goal | at most 0.05 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | missed on the schematic (stretch) |
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.040495 | % | tt sample 1 | 0.0012603 | 0.040495 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic (stretch) |
 | clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033164 | LSB | tt | 0.033164 | 0.033164 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.19687 | LSB | ss_cold | 0.0088419 | 0.19687 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.033103 | 0.033103 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.0088608 | 0.033103 | met on the schematic |
 | clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
 | supply power while converting, calibration logic excluded | at most 7 | 3.2294 | mW | tt | 3.2294 | 3.2294 | met on the schematic |
-| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0014794 | % | ss_hot | 0.00011669 | 0.0014794 | met on the schematic |
-| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.635 | met on the schematic |
-| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.045 | deg | ff_hot | 89.045 | 105.17 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0015685 | % | ss_hot | 0.00010681 | 0.0015685 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.634 | met on the schematic |
+| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.043 | deg | ff_hot | 89.043 | 105.17 | met on the schematic |
 | phase margin of the main amplifier's common-mode loop | at least 55 | 112.71 | deg | ss_hot | 112.71 | 120.03 | met on the schematic |
 | phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
-| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.69 | 215.31 | met on the schematic |
-| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.09 | dB | tt sample 9 | 70.09 | 78.548 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
-| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008126 | pp | tt | 0.008126 | 0.008126 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.3 | uV rms | ff_hot | 135.69 | 215.3 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 71.332 | dB | tt sample 9 | 71.332 | 78.762 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.23398 | mV | tt sample 7 | 0.014313 | 0.23398 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.0082384 | pp | tt | 0.0082384 | 0.0082384 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
 | gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
-| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.574 | dB | ff_hot | 60.574 | 61.074 | met on the schematic (stretch) |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.613 | dB | ff_hot | 60.613 | 61.074 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -72,12 +72,16 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.678 | deg | ss_cold | 90.678 | 90.929 | met |
 | phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.636 | deg | ff_hot | 77.636 | 81.215 | met |
 | largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
+| settling of the comparator's auto-zero short across its summing nodes, to 1e-4 | at most 25 | 9.1342 | ns | ss_cold | 1.4473 | 9.1342 | met on the schematic |
+| settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
+| settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
+| settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2699 | mV | ss_hot | 0.0169 | 5.2699 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.7935 | mV | ff_hot | 5.0762 | 9.7935 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4334 | mV | tt sample 4 | 1.1512 | 6.4334 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.03 | mV | tt sample 4 | 1.6541 | 13.03 | met on the schematic |
-| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.02144 | % | ss_cold | 2.846e-07 | 0.02144 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2703 | mV | ss_hot | 0.0223 | 5.2703 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.8333 | mV | ff_hot | 5.0816 | 9.8333 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4223 | mV | tt sample 4 | 1.1538 | 6.4223 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.033 | mV | tt sample 4 | 1.6578 | 13.033 | met on the schematic |
+| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.021427 | % | ss_cold | 2.7504e-07 | 0.021427 | met on the schematic |
 <!-- results end -->
 
 ## Commands
@@ -104,54 +108,47 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit 8dabcdd, with an empty HOME and nothing else running, timed with its
-children by `/usr/bin/time`, took 506 CPU minutes (30,177 s user and 188 s system) and 73 minutes of wall
+`.ci/run` on a clean clone of commit 069bc59, with an empty HOME and nothing else running, timed with its
+children by `/usr/bin/time`, took 663 CPU minutes (39,565 s user and 195 s system) and 93 minutes of wall
 time on this 8-core machine. CI must stay under 150 CPU minutes to finish well inside two hours on a 2-core
-machine, where this run would take about 253 minutes, so the limit is not met and stands in
-`signoff/pending` (`ci_cpu`). The stage bench alone takes 268 of them: twelve runs (four corners and eight
-mismatch samples) of about 22 CPU minutes each. One run simulates 64.5 clocks of 945 transistors, 352 of
-them the extracted amplifiers' fingers, at about 450 time points a clock (`doc/design_notes.rst`, CPU time
-against the CI budget, from dev runs), because the co-simulation makes
-ngspice tighten its truncation tolerance and every clock edge starts the clock generator's chains. The
-numerical settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU
-time against the CI budget). The same work varies from run to run and from machine to machine. The
-clean-clone run of cad8463, with the same circuits and decks but for the model bench's two short decks, took
-404 CPU minutes with 202 in the stage bench, and every deck took about 30 % longer in the run of 8dabcdd. A
-stage run at tt alone on the same machine took 1,000 CPU seconds (dev run), against about 1,340 for each of
-the twelve runs that shared the machine in CI.
+machine, where this run would take about 330 minutes, so the limit is not met and stands in
+`signoff/pending` (`ci_cpu`). The stage bench takes 278 of them in twelve runs (four corners and eight
+mismatch samples). The PSRR bench doubled to 164 minutes, because its fit now drops the first ripple period
+and fits the next two, and the comparator bench grew from 10 to 59 minutes, because it now runs the signal
+path from power-up through calibration comparisons. The commit after that run lengthens the comparator
+bench by a fifth (two more comparisons). The numerical settings that were tried, and what each did to the
+residues, are in `doc/design_notes.rst` (CPU time against the CI budget). The same work varies from run to
+run and from machine to machine by up to a third.
 
-Analysis CPU time per bench in the run of 8dabcdd, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
+Analysis CPU time per bench in the run of 069bc59, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
 (the time that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults
 are not in it, and the command benches report no time of their own):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 267.7 |
-| residue/psrr | 16 | 77.1 |
-| residue/common_mode | 12 | 28.8 |
-| residue/settling | 4 | 28.1 |
-| residue/calcomp | 16 | 10.2 |
-| residue/loops | 4 | 9.9 |
-| ota_main/loops | 4 | 5.0 |
-| residue/subadc_check | 4 | 4.5 |
-| residue/noise | 4 | 2.5 |
-| ota_aux/loops | 4 | 2.2 |
-| residue/replica | 4 | 1.0 |
+| residue/stage | 12 | 278.0 |
+| residue/psrr | 16 | 164.2 |
+| residue/calcomp | 16 | 58.8 |
+| residue/common_mode | 12 | 29.7 |
+| residue/settling | 4 | 28.9 |
+| residue/loops | 4 | 9.3 |
+| residue/subadc_check | 4 | 6.3 |
+| ota_main/loops | 4 | 4.9 |
+| residue/noise | 4 | 2.7 |
+| ota_aux/loops | 4 | 2.7 |
+| residue/replica | 4 | 1.4 |
+| residue/small_switches | 4 | 0.4 |
 | residue/switch | 4 | 0.0 |
-| all decks | 88 | 437.0 |
+| all decks | 92 | 587.2 |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
 | residue/model | 4 | not timed (command bench) |
 
-The model bench's own ngspice runs in the same run, summed from the analysis times in their logs, took 288 s
-at tt, 398 s at ss_cold, 294 s at ss_hot and 350 s at ff_hot, about 22 CPU minutes in all, of which the
-fixed-code stage runs took 179 to 264 s a corner, and the sub-ADC threshold search and the comparator's
-.noise run 11 to 15 s together; its Icarus runs take a few seconds. The planted fault in the trim array reruns
-it at every corner. The flow took 304 CPU seconds in a run of `flow/run_flow.sh` alone with an empty HOME and
-the logic bench about 1.5 s (dev runs). The stage runs at `xtrtol = 3`, which took a third fewer time points
-than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a reltol = 1e-4 run
-(dev runs, recorded in `doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule moved comparator
-decisions and are not used.
+The model bench runs the comparator deck, the coupling network, loops, noise, the sub-ADC threshold search
+and the fixed-code stage runs at every corner, and the planted fault in the trim array reruns it at every
+corner. The stage runs at `xtrtol = 3`, which took a third fewer time points than the default in a run at tt
+on the extracted cells, with residues within 9.2 uV of a reltol = 1e-4 run (dev runs, recorded in
+`doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule moved comparator decisions and are not used.
 
 ## Tools
 

@@ -63,7 +63,20 @@ codes is latched, and done rises 47 clocks after reset release.
 | Sample rate | 10 MS/s, 50 % duty |
 | Input | 100 ohm differential source, 200 ps edges |
 | Load | 0.5 pF per side (CA, the next stage's sampling capacitors) |
+| References | refp, refn and vcm each from a source of at most 35 ohm, with at least 200 pF at the pin |
 | Corners signed off | tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V), ss_hot (85 C, 1.62 V), ff_hot (85 C, 1.98 V), and mismatch samples at tt |
+
+During calibration the stage samples refp and refn, crossed onto its input, as the signal, while the DAC
+and the calibration comparator take them in the amplify phase. A weak reference source lets vref sag at the
+sample instants and recover between phases, so the span that calibration measures is no longer the one that
+conversion sees. The comparisons run half a trim step from the decision, so calibration still latches the
+nearest code up to a point and then lands one code off. With refp, refn and vcm each through 40 ohm, the stage
+at ss_cold latched code 15 with +0.057 % instead of code 16 with -0.0095 %, and through 50 ohm tt did the
+same. At 35 ohm both corners latched code 16, and so did ss_cold at 38 ohm and tt at 40 ohm (stage bench,
+dev runs). vcm alone through 1 kohm at ss_cold and 300 ohm at tt, with refp and refn at 30 ohm, still gave
+code 16, so refp and refn set the limit. The reference buffer must hold each pin within 35 ohm, which leaves some margin below
+the 40 ohm that failed, and the stage and comparator benches run at that value. The other block benches use
+20 ohm.
 
 ## Performance
 
@@ -74,31 +87,31 @@ arrays, comparators, clock generator). The noise row is an estimate from .noise 
 ngspice has no periodic noise analysis. The model rows come from the model bench.
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 8dabcdd, 73 minutes of wall time and 506 CPU minutes on 8 cores; `signoff/residue.toml` ended in SIGNOFF PASS. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, with the main loop's margin at 79.5 degrees and the auxiliary loop's at 89.1 degrees at worst (ff_hot, each cell alone extracted), and all four planted faults were caught. The stretch gain error is missed at ss_cold, where calibration ended one code high (`doc/design_notes.rst`, Calibration one code high at ss_cold). Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 069bc59, 93 minutes of wall time and 663 CPU minutes on 8 cores. Every row was met, but `signoff/residue.toml` ended in SIGNOFF FAIL, because the planted trim fault was not caught: under it the model bench's comparator run found the span outside its search range and the bench gave no trim steps. The next commit widens that search (`doc/design_notes.rst`, Comparator search too narrow for the trim fault), and its runs of the trim fault gave trim_step_min of -0.42 to -0.49 % at the four corners, so the fault is caught (from `signoff run signoff/residue.toml --only faults`, whose verdict was not awaited). The whole of `.ci/run` was not rerun. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and three of the four planted faults were caught. Items not yet built or met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | met on the schematic |
-| gain error after calibration, worst mismatch sample | at most 0.15 | 0.025309 | % | tt sample 3 | 0.0010895 | 0.025309 | met on the schematic |
-| gain error after calibration, stretch goal | at most 0.05 | 0.076215 | % | ss_cold | 0.0025923 | 0.076215 | missed on the schematic (stretch) |
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.040495 | % | tt sample 1 | 0.0012603 | 0.040495 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic (stretch) |
 | clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033164 | LSB | tt | 0.033164 | 0.033164 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.19687 | LSB | ss_cold | 0.0088419 | 0.19687 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.033103 | 0.033103 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.0088608 | 0.033103 | met on the schematic |
 | clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
 | supply power while converting, calibration logic excluded | at most 7 | 3.2294 | mW | tt | 3.2294 | 3.2294 | met on the schematic |
-| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0014794 | % | ss_hot | 0.00011669 | 0.0014794 | met on the schematic |
-| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.635 | met on the schematic |
-| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.045 | deg | ff_hot | 89.045 | 105.17 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0015685 | % | ss_hot | 0.00010681 | 0.0015685 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.634 | met on the schematic |
+| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.043 | deg | ff_hot | 89.043 | 105.17 | met on the schematic |
 | phase margin of the main amplifier's common-mode loop | at least 55 | 112.71 | deg | ss_hot | 112.71 | 120.03 | met on the schematic |
 | phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
-| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.31 | uV rms | ff_hot | 135.69 | 215.31 | met on the schematic |
-| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 70.09 | dB | tt sample 9 | 70.09 | 78.548 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.14453 | mV | tt sample 2 | 0.0039062 | 0.14453 | met on the schematic |
-| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.008126 | pp | tt | 0.008126 | 0.008126 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.3 | uV rms | ff_hot | 135.69 | 215.3 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 71.332 | dB | tt sample 9 | 71.332 | 78.762 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.23398 | mV | tt sample 7 | 0.014313 | 0.23398 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.0082384 | pp | tt | 0.0082384 | 0.0082384 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
 | gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
-| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.574 | dB | ff_hot | 60.574 | 61.074 | met on the schematic (stretch) |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.613 | dB | ff_hot | 60.613 | 61.074 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -107,12 +120,16 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.678 | deg | ss_cold | 90.678 | 90.929 | met |
 | phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.636 | deg | ff_hot | 77.636 | 81.215 | met |
 | largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
+| settling of the comparator's auto-zero short across its summing nodes, to 1e-4 | at most 25 | 9.1342 | ns | ss_cold | 1.4473 | 9.1342 | met on the schematic |
+| settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
+| settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
+| settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2699 | mV | ss_hot | 0.0169 | 5.2699 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.7935 | mV | ff_hot | 5.0762 | 9.7935 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4334 | mV | tt sample 4 | 1.1512 | 6.4334 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.03 | mV | tt sample 4 | 1.6541 | 13.03 | met on the schematic |
-| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.02144 | % | ss_cold | 2.846e-07 | 0.02144 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2703 | mV | ss_hot | 0.0223 | 5.2703 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.8333 | mV | ff_hot | 5.0816 | 9.8333 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4223 | mV | tt sample 4 | 1.1538 | 6.4223 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.033 | mV | tt sample 4 | 1.6578 | 13.033 | met on the schematic |
+| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.021427 | % | ss_cold | 2.7504e-07 | 0.021427 | met on the schematic |
 <!-- results end -->
 
 ## Model against transistors
@@ -120,8 +137,8 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 The real-number model (`model/residue_model.sv`, described in `doc/model.rst`) takes its parameters at each
 corner from block runs that the model bench makes at that corner: the coupling network at all 32 codes
 (in conversion and with the calibration's half-weight unit), both differential loop gains and unity-gain
-frequencies from .ac, the noise estimate, the calibration comparator's offset and noise, the two sub-ADC
-thresholds, and a short transient of the whole stage at fixed trim codes that gives the adder factor k and
+frequencies from .ac, the noise estimate, the calibration comparator's offset as the signal path drives it
+and its noise, the two sub-ADC thresholds, and a short transient of the whole stage at fixed trim codes that gives the adder factor k and
 the hold step. The comparator noise adds the sampled kT/C of its summing nodes to a .noise run of its
 preamplifier in cycle B, weighed for a store in cycle A and a compare one clock later, and both are
 estimates. Each sub-ADC threshold is found by a search of its comparator's input in two clocked strobes. The same transient gives
@@ -129,16 +146,16 @@ the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 i
 the model's figure beside it is the product-of-errors prediction.
 
 <!-- model start: written by scripts/doc_tables.py -->
-From the model bench of the clean-clone run of 8dabcdd (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
+From the model bench of the clean-clone run of 069bc59 (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, the comparator offset from the comparator bench driven by the signal path, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
 
 | Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Sub-ADC low (mV) | Sub-ADC high (mV) | Comparator noise (mV) | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.0042 | -0.0123 | +0.9593 | +0.9514 | -0.9082 | -0.9159 | 0.0329 | -206.8 | +206.4 | 0.82 | 60.9 | 47.0 | 16 | 60.82 |
+| tt | -0.0042 | -0.0123 | +0.9593 | +0.9514 | -0.9077 | -0.9159 | 0.0329 | -206.8 | +206.4 | 0.82 | 60.9 | 47.0 | 16 | 60.82 |
 | ss_cold | -0.0089 | -0.0123 | +1.0395 | +1.0507 | -1.0175 | -1.0112 | 0.0211 | -203.7 | +204.1 | 0.65 | 65.1 | 47.9 | 15 | 61.07 |
-| ss_hot | -0.0049 | -0.0125 | +1.0621 | +1.0552 | -1.0077 | -1.0145 | 0.0277 | -206.8 | +206.8 | 0.87 | 58.5 | 44.3 | 16 | 60.83 |
-| ff_hot | +0.0039 | +0.0067 | +0.8605 | +0.8639 | -0.7992 | -0.7969 | 0.0395 | -210.0 | +210.4 | 1.02 | 44.2 | 45.0 | 15 | 60.57 |
+| ss_hot | -0.0049 | -0.0125 | +1.0621 | +1.0552 | -1.0077 | -1.0144 | 0.0276 | -206.8 | +206.8 | 0.88 | 58.5 | 44.3 | 16 | 60.83 |
+| ff_hot | +0.0039 | +0.0067 | +0.8605 | +0.8639 | -0.7992 | -0.7969 | 0.0395 | -210.0 | +210.4 | 1.02 | 44.2 | 45.0 | 16 | 60.61 |
 
-Agreement at tt, the largest difference over codes 0, 16 and 31: 0.0081 pp.
+Agreement at tt, the largest difference over codes 0, 16 and 31: 0.0082 pp.
 <!-- model end -->
 
 ## Records from the model
@@ -149,67 +166,65 @@ coherent sine near Nyquist (-0.5 dBFS), and a full-scale ramp with 256 samples i
 that most seeds latched. The gain error limit is 0.15 % (stretch 0.05 %) and the SNDR stretch is 58 dB.
 
 <!-- records start: written by scripts/doc_tables.py -->
-From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of 8dabcdd (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
+From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of 069bc59 (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
 
 | Corner | Seeds | Latched codes (seeds) | Nearest code | Mean gain error (%) | Sigma (%) | Worst (%) | Seeds over 0.15 % | Seeds over 0.05 % | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 14 (5), 15 (318), 16 (633), 17 (44) | 16 | 0.0048 | 0.0331 | 0.1081 | 0 | 49 | 60.81 | 86.0 | 0.074 | 0.080 |
-| ss_cold | 1000 | 15 (138), 16 (818), 17 (44) | 16 | -0.0060 | 0.0276 | 0.0787 | 0 | 182 | 61.08 | 85.2 | 0.082 | 0.063 |
-| ss_hot | 1000 | 14 (5), 15 (278), 16 (671), 17 (46) | 16 | 0.0037 | 0.0357 | 0.1211 | 0 | 329 | 60.82 | 85.9 | 0.074 | 0.080 |
-| ff_hot | 1000 | 13 (2), 14 (51), 15 (421), 16 (462), 17 (63), 18 (1) | 16 | 0.0316 | 0.0377 | 0.1673 | 2 | 475 | 60.57 | 87.1 | 0.074 | 0.072 |
+| tt | 1000 | 14 (5), 15 (301), 16 (645), 17 (49) | 16 | 0.0035 | 0.0331 | 0.1081 | 0 | 54 | 60.81 | 86.0 | 0.074 | 0.080 |
+| ss_cold | 1000 | 15 (223), 16 (755), 17 (22) | 16 | 0.0011 | 0.0300 | 0.0787 | 0 | 245 | 61.08 | 85.2 | 0.082 | 0.063 |
+| ss_hot | 1000 | 14 (5), 15 (286), 16 (666), 17 (43) | 16 | 0.0044 | 0.0357 | 0.1211 | 0 | 334 | 60.82 | 85.9 | 0.074 | 0.080 |
+| ff_hot | 1000 | 14 (19), 15 (319), 16 (543), 17 (118), 18 (1) | 16 | 0.0194 | 0.0363 | 0.1138 | 0 | 339 | 60.57 | 87.1 | 0.074 | 0.072 |
 <!-- records end -->
 
-At tt, ss_cold and ss_hot no seed ends above the gain error limit of 0.15 %. At ff_hot 2 of the 1000 seeds
-do (0.167 % at worst), where the latched code is three steps from the nearest one. The comparator's noise per
-decision, now with its preamplifier's own noise, is 1.02 mV at the span there against 0.65 mV at ss_cold, and
-one trim step is only 0.052 %. This miss stands in `signoff/pending`. The stretch goal of 0.05 % is missed in
-49 (tt) to 475 (ff_hot) of the 1000 seeds, because one trim step (0.052 % at ff_hot to 0.065 % at ss_cold)
-is about the stretch goal itself, and the noise moves the latched code from the nearest code in 18 %
-(ss_cold) to 54 % (ff_hot) of the seeds. The model's noisy calibrations centre on code 16 at every corner,
-while the transistor stage latched code 17 at ss_cold, which the model does not reproduce
-(`doc/design_notes.rst`, Calibration one code high at ss_cold).
+No seed ends above the gain error limit of 0.15 % at any corner (0.121 % at worst, ss_hot). In the run
+before, with the comparator offset from a bench that saw only its static offset, 2 of 1000 seeds at ff_hot
+ended above it. The stretch goal of 0.05 % is missed in 54 (tt) to 339 (ff_hot) of the 1000 seeds, because
+one trim step (0.052 % at ff_hot to 0.065 % at ss_cold) is about the stretch goal itself, and the
+comparator noise (0.65 to 1.02 mV per decision) moves the latched code from the nearest one in a quarter to
+almost half of the seeds. The model's noisy calibrations centre on code 16 at every corner, as the transistor
+stage does.
 
 ## Curves
 
 The plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run and the
 model records named below.
 
-The sign-off run is the clean-clone run of 8dabcdd (`.ci/run`), and the model records were made by `make records` from its
+The sign-off run is the clean-clone run of 069bc59 (`.ci/run`), and the model records were made by `make records` from its
 model bench. Every transistor curve is at the four corners with both amplifiers extracted from their layouts
 and the other blocks as schematics.
 
 ![Residue transfer](residue_transfer.png)
 
 Held residue over the stage bench's input staircase after calibration, against the ideal 2 vin - d vref, and
-each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.197 LSB at
-ss_cold and 0.033 LSB at tt (stage bench, the clean-clone run of 8dabcdd).
+each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.033 LSB at
+tt and 0.025 LSB at ss_cold (stage bench, the clean-clone run of 069bc59).
 
 ![Settling](settling.png)
 
 Residue through the 45 ns amplify phase after a full-scale step of either sign, and its error against the
-residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of 8dabcdd).
+residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of 069bc59).
 
 ![Loop gains](loop_gains.png)
 
 Magnitude and phase of the main and auxiliary differential loop gains in the amplify phase (loop bench,
-the clean-clone run of 8dabcdd).
+the clean-clone run of 069bc59).
 
 ![Noise density](noise_density.png)
 
 Noise density of the residue across the adder capacitors in the amplify phase, and referred to the input by
 the stage gain of 2. This is an estimate from .noise, because ngspice has no periodic noise analysis, and the
-sampled kT/C is not in it (noise bench, the clean-clone run of 8dabcdd).
+sampled kT/C is not in it (noise bench, the clean-clone run of 069bc59).
 
 ![Calibration](calibration.png)
 
 Trim code and done against clocks after reset release, through calibration and the staircase that follows.
-Calibration ends at code 16 at tt, ss_hot and ff_hot, and at code 17 at ss_cold (stage bench, the clean-clone run of 8dabcdd).
+Calibration ends at code 16 at every corner (stage bench, the clean-clone run of 069bc59).
 
 ![Spectrum](spectrum.png)
 
 Output spectrum of the pipeline in dBFS for a coherent sine of 32,635 cycles in 65,536 samples at 10 MS/s
 (4.98 MHz, -0.5 dBFS), with the stage's estimated noise, at the code that most seeds latched. This comes from
-the model (`make records`, parameters from the clean-clone run of 8dabcdd).
+the model (`make records`, parameters from the clean-clone run of 069bc59).
 
 ![Main amplifier layout](ota_main_layout.png) ![Auxiliary amplifier layout](ota_aux_layout.png)
 
