@@ -108,7 +108,7 @@ Running
 -------
 
 ``make crossed`` runs ``signoff run corners/crossed.toml -j 2``, so at most two ngspice processes run at a
-time, and writes ``build/signoff/crossed/``. It then calls ``scripts/crossed_table.py``, which reads
+time (``CROSSED_JOBS`` sets another count), and writes ``build/signoff/crossed/``. It then calls ``scripts/crossed_table.py``, which reads
 ``spec/values.csv`` of that run and rewrites the results below, with the commit and the CPU time of the run.
 The testbenches read the circuits from the working tree, so the results say when ``ip/`` or ``benches/``
 had local changes. A value that misses its limit is printed in bold, and a run that left no value counts as
@@ -124,24 +124,25 @@ ff_hot_lowv_highrc (8.1 mV) and the auxiliary common-mode loop in the sample pha
 (63.2 degrees). Most of its time went into a 3001-point DC sweep of a block bench that has since been
 replaced by ``loops``.
 
-The run before the one below (commit fba1cb9, 20 ohm references in the comparator bench, 128 CPU
-minutes with two simulations at a time) met every row that it measured, with cal_offset at 0.277 mV at
-worst (fs_hot_highv), but left the three trim rows without a value. The model bench had grown loops, noise,
+An earlier run of these circuits (20 ohm references in the comparator bench, 128 CPU minutes with two
+simulations at a time) met every row that it measured, with cal_offset at 0.277 mV at worst
+(fs_hot_highv), but left the three trim rows without a value. The model bench had grown loops, noise,
 comparator and whole-stage runs, while this configuration still gave it the coupling network alone, so its
-loop run found no amplifier and failed at every corner. Here the model bench now runs with ``--trim-only``,
-which stops after the coupling network.
+loop run found no amplifier and failed at every corner. The model bench now runs here with
+``--trim-only``, which stops after the coupling network.
 
-In the run below the comparator is the tightest block. Its offset, driven by the signal path with the
-references behind 35 ohm, reaches 0.39 mV at fs_hot_highv and 0.25 mV at sf_hot_highv and
-ff_hot_lowv_highrc, against 0.5 mV. At the four signed-off corners the same bench, with the wider search
-that came after this run, gave 0.11 mV at worst (ff_hot, dev runs of 022668c).
+In the run below every row is met, and the comparator is the tightest block. Its offset, driven by the
+signal path with the references behind 35 ohm and searched from an 8 mV first step over nine comparisons,
+reaches 0.40 mV at fs_hot_highv and 0.29 mV at sf_hot_highv, against 0.5 mV: the skewed corners at high
+temperature and high supply are where it comes nearest its limit. A run of the same circuits before the
+search was widened gave 0.39 mV at fs_hot_highv.
 
 Results
 -------
 
 .. crossed results start: written by scripts/crossed_table.py
 
-From ``signoff run corners/crossed.toml -j 5`` on commit 069bc59, 120 CPU minutes with at most 5 simulations at a time. Figures come from these netlists: configured, schematic.
+From ``signoff run corners/crossed.toml -j 7`` on commit 29d33b2, 100 CPU minutes with at most 7 simulations at a time. Figures come from these netlists: configured, schematic.
 
 =====================  ======  ==============  =============  ==================  =========  =========  ============  ============  =============  ============================
 Row                    Unit    Limit           ss_cold_lowrc  ff_hot_lowv_highrc  sf_cold    fs_cold    sf_hot_highv  fs_hot_highv  ff_cold_highv  Worst
@@ -165,7 +166,7 @@ main_common_mode       mV      at most 10      3.655          5.541             
 aux_common_mode        mV      at most 10      5.935          6.431               6.633      6.468      8.751         8.239         8.807          8.807 (ff_cold_highv)
 main_memory            %       at most 0.05    0.002015       0.0005255           4.609e-05  2.802e-05  2.546e-06     3.918e-05     1.79e-07       0.002015 (ss_cold_lowrc)
 subadc_function        codes   at most 0       0              0                   0          0          0             0             0              0 (ss_cold_lowrc)
-cal_offset             mV      at most 0.5     0.1393         0.2435              0.06243    0.05441    0.2492        0.3933        0.1405         0.3933 (fs_hot_highv)
+cal_offset             mV      at most 0.5     0.1096         0.1492              0.07397    0.08735    0.2901        0.4043        0.1959         0.4043 (fs_hot_highv)
 settling               %       at most 0.05    0.0002572      0.0006269           0.0002657  0.0008657  0.0006491     0.0002796     0.0001466      0.0008657 (fs_cold)
 =====================  ======  ==============  =============  ==================  =========  =========  ============  ============  =============  ============================
 

@@ -322,14 +322,34 @@ Calibration one code off behind a weak reference
    the limit. The datasheet now requires at most 35 ohm with at
    least 200 pF on each pin, and the stage and comparator benches run at 35 ohm.
 
+Calibration one code off in one mismatch sample
+   In the clean-clone run before the 35 ohm references were checked by sample, mismatch sample 1 at tt
+   latched code 15 with +0.0405 %, where code 16 gives about -0.018 %: the nearest code is 16, and the
+   calibrated error is just above half a trim step plus 0.01 % (about 0.039 %). The same sample latched
+   code 15 with the references through 20 ohm (+0.0403 %) and 30 ohm (+0.0404 %) as through 35 ohm (stage
+   bench, dev runs), so the reference requirement is not the cause. The stage's own zero of the gain error
+   in this sample lies 0.31 of a trim step below code 16, so calibration erred by at least 0.19 step, about
+   0.18 mV of the 1.6 V span. The comparator as the stage drives it, at tt over eight mismatch samples of
+   the comparator bench, is off by -0.10 to +0.16 mV (signed, dev run), and the held residue weighs vm2 by
+   about 3.4 % more than the comparator does, about 60 uV on the 1.9 mV by which vm2 differs between the
+   two cycles. Mismatch samples of different decks are different draws, so the comparator bench cannot give
+   the offset of this sample's comparator.
+
+   Attempt 1: a wide short (2/4 um) for the first 17 ns of p2e (22 ns at ss_cold, from a 100 kohm and
+   300 fF delay) and a minimum short to its fall, so that the minimum short shares out the wide one's
+   charge. Over six mismatch samples at tt the comparator bench gave -0.23 to +0.06 mV, no narrower than
+   before, and at ss_cold the minimum short left 37 uV across the summing nodes at the fall of p2e (0.085 mV
+   offset against 0.053 mV). The offset under mismatch is therefore not the wide short's charge, and the
+   change was not kept. The row stays in ``signoff/pending``.
+
 Comparator search too narrow for the trim fault
    The planted trim fault halves the units of the trim's most significant bit, so at code 16 the span is
    about 8 mV short. The comparator bench, which the model bench also runs, searched only +-2 mV around the
    span at code 16, so under the fault every decision was high, the model bench stopped without its trim
-   steps, and the fault went uncaught (clean-clone run of 069bc59). A healthy stage is within about 1 mV there
+   steps, and the fault went uncaught (clean-clone ``.ci/run`` before this change). A healthy stage is within about 1 mV there
    at every corner. The search now starts with an 8 mV step and runs nine comparisons, which reaches +-16 mV
-   and ends with a 31 uV step, at a fifth more simulated time. Under the fault the model bench of 022668c
-then gave trim_step_min of -0.42 to -0.49 % at the four corners.
+   and ends with a 31 uV step, at a fifth more simulated time. Under the fault the model bench with this search
+   (dev runs at the four corners) then gave trim_step_min of -0.42 to -0.49 % at the four corners.
 
 Adder factor fitted on calibration conversions
    The stage bench fitted CA's held residue as the live sum plus k vm2 plus a step, over the conversions after
