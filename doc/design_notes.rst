@@ -323,14 +323,14 @@ Calibration one code off behind a weak reference
    least 200 pF on each pin, and the stage and comparator benches run at 35 ohm.
 
 Calibration one code off in one mismatch sample
-   In the clean-clone run before the 35 ohm references were checked by sample, mismatch sample 1 at tt
+   In the clean-clone runs of 52c3039 and of the same circuits before it, mismatch sample 1 at tt
    latched code 15 with +0.0405 %, where code 16 gives about -0.018 %: the nearest code is 16, and the
    calibrated error is just above half a trim step plus 0.01 % (about 0.039 %). The same sample latched
    code 15 with the references through 20 ohm (+0.0403 %) and 30 ohm (+0.0404 %) as through 35 ohm (stage
    bench, dev runs), so the reference requirement is not the cause. The stage's own zero of the gain error
    in this sample lies 0.31 of a trim step below code 16, so calibration erred by at least 0.19 step, about
-   0.18 mV of the 1.6 V span. The comparator as the stage drives it, at tt over eight mismatch samples of
-   the comparator bench, is off by -0.10 to +0.16 mV (signed, dev run), and the held residue weighs vm2 by
+   0.18 mV of the 1.6 V span. The comparator as the stage drives it, at tt over 16 mismatch samples of
+   the comparator bench, is off by -0.11 to +0.17 mV (signed, clean-clone run of 52c3039), and the held residue weighs vm2 by
    about 3.4 % more than the comparator does, about 60 uV on the 1.9 mV by which vm2 differs between the
    two cycles. Mismatch samples of different decks are different draws, so the comparator bench cannot give
    the offset of this sample's comparator.

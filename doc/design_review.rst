@@ -206,7 +206,7 @@ amplifiers, unless the column says otherwise.
        mismatch.
      - ``small_switches``: the short settles in 9.1 ns at ss_cold (``short_settling``, at most 25 ns).
        ``stage`` at ss_cold latches code 16 with -0.0093 %, and the stretch row is 0.0093 % at worst over the
-       four corners.
+       four corners (clean-clone run of 52c3039).
    * - 24
      - The comparator bench stepped ideal main outputs while the vcm ties were still closed, so it saw only
        the static offset (0.066 mV at ss_cold where the stage's comparator was off by about 0.6 mV), and the
@@ -216,9 +216,9 @@ amplifiers, unless the column says otherwise.
        slewing from the previous cycle, and finds the span at which the decision turns. The model takes the
        comparator offset from the same deck. ``small_switches`` gives each small switch class (auto-zero
        short, comparator select, trim select, adder switch) a settling row at its own node's capacitance.
-     - ``calcomp``: ``cal_offset`` 0.234 mV at worst over 16 mismatch samples at tt, and
-       ``cal_offset_corners`` 0.11 mV at worst over the four corners (ff_hot, dev runs of 022668c, which
-       added that row). The four small-switch rows are 9.5 ns at worst (adder switch, ss_cold).
+     - ``calcomp``: ``cal_offset`` 0.204 mV at worst over 16 mismatch samples at tt (sample 14), and
+       ``cal_offset_corners`` 0.112 mV at worst over the four corners (ff_hot), clean-clone run of 52c3039.
+       The four small-switch rows are 9.5 ns at worst (adder switch, ss_cold).
    * - 25
      - The PSRR fit started at the ripple onset, so its first residue was amplified before the ripple began
        and the drift term traded with the tone over the single period (76.2 dB at tt).
@@ -227,7 +227,7 @@ amplifiers, unless the column says otherwise.
        common-mode loops have settled at every corner. Moving the onset 0.3 us later moved the figure by
        0.21 dB and 0.3 us earlier by 0.67 dB (74.31, 74.52 and 74.98 dB at tt, dev runs). That spread is the
        scatter of single residues with the time steps around the p2e edge, about 6 uV against a 7.7 uV tone.
-     - ``psrr``: 71.3 dB at worst over 16 mismatch samples (tt sample 9).
+     - ``psrr``: 71.3 dB at worst over 16 mismatch samples (tt sample 9), clean-clone run of 52c3039.
    * - 26
      - The stage's requirement on its reference and vcm sources was stated nowhere, and the benches drove them
        through 20 ohm. With refp, refn and vcm each through 50 ohm (200 pF kept), calibration latched code 15
@@ -237,5 +237,7 @@ amplifiers, unless the column says otherwise.
      - The datasheet requires at most 35 ohm with at least 200 pF on each pin. Calibration still latched the
        nearest code at 38 ohm at tt and ss_cold, and 40 ohm gave code 15 at ss_cold (dev runs). The stage and
        comparator benches run at 35 ohm.
-     - ``stage`` at 35 ohm: code 16 at every corner (-0.0093 % to +0.0027 %). Over eight mismatch samples
-       the worst is 0.0405 %, where sample 1 latched code 15 one code off the nearest (``signoff/pending``).
+     - ``stage`` at 35 ohm: code 16 at every corner (-0.0093 % to +0.0027 %), clean-clone run of 52c3039.
+       Over eight mismatch samples the worst is +0.0405 %, where sample 1 latched code 15 one code off the
+       nearest (``signoff/pending``). The same sample latched code 15 through 20 and 30 ohm too (dev runs),
+       so that miss does not come from the references.

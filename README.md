@@ -39,7 +39,7 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 069bc59, 93 minutes of wall time and 663 CPU minutes on 8 cores. Every row was met, but `signoff/residue.toml` ended in SIGNOFF FAIL, because the planted trim fault was not caught: under it the model bench's comparator run found the span outside its search range and the bench gave no trim steps. The next commit widens that search (`doc/design_notes.rst`, Comparator search too narrow for the trim fault), and its runs of the trim fault gave trim_step_min of -0.42 to -0.49 % at the four corners, so the fault is caught (from `signoff run signoff/residue.toml --only faults`, whose verdict was not awaited). The whole of `.ci/run` was not rerun. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and three of the four planted faults were caught. Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 52c3039, 97 minutes of wall time and 635 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI and one mismatch sample that calibrated one code off the nearest, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
 | input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.3 | uV rms | ff_hot | 135.69 | 215.3 | met on the schematic |
 | input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 71.332 | dB | tt sample 9 | 71.332 | 78.762 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.23398 | mV | tt sample 7 | 0.014313 | 0.23398 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.20351 | mV | tt sample 14 | 0.035004 | 0.20351 | met on the schematic |
 | largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.0082384 | pp | tt | 0.0082384 | 0.0082384 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
@@ -76,6 +76,7 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
 | settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
 | settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.11163 | mV | ff_hot | 0.047265 | 0.11163 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2703 | mV | ss_hot | 0.0223 | 5.2703 | met on the schematic |
 | auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.8333 | mV | ff_hot | 5.0816 | 9.8333 | met on the schematic |
@@ -108,38 +109,37 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit 069bc59, with an empty HOME and nothing else running, timed with its
-children by `/usr/bin/time`, took 663 CPU minutes (39,565 s user and 195 s system) and 93 minutes of wall
+`.ci/run` on a clean clone of commit 52c3039, with an empty HOME and nothing else running, timed with its
+children by `/usr/bin/time`, took 635 CPU minutes (37,891 s user and 201 s system) and 97 minutes of wall
 time on this 8-core machine. CI must stay under 150 CPU minutes to finish well inside two hours on a 2-core
-machine, where this run would take about 330 minutes, so the limit is not met and stands in
-`signoff/pending` (`ci_cpu`). The stage bench takes 278 of them in twelve runs (four corners and eight
-mismatch samples). The PSRR bench doubled to 164 minutes, because its fit now drops the first ripple period
-and fits the next two, and the comparator bench grew from 10 to 59 minutes, because it now runs the signal
-path from power-up through calibration comparisons. The commit after that run lengthens the comparator
-bench by a fifth (two more comparisons). The numerical settings that were tried, and what each did to the
-residues, are in `doc/design_notes.rst` (CPU time against the CI budget). The same work varies from run to
-run and from machine to machine by up to a third.
+machine, where this run would take about 320 minutes, so the limit is not met and stands in
+`signoff/pending` (`ci_cpu`). The stage bench takes 246 of them in twelve runs (four corners and eight
+mismatch samples), the PSRR bench 144 (its fit drops the first ripple period and fits the next two), and
+the comparator bench 78 (it runs the signal path from power-up through nine calibration comparisons at
+every corner and 16 mismatch samples). The planted faults took 1,092 s of wall time on top. The numerical
+settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU time
+against the CI budget). The same work varies from run to run and from machine to machine by up to a third.
 
-Analysis CPU time per bench in the run of 069bc59, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
+Analysis CPU time per bench in the run of 52c3039, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
 (the time that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults
 are not in it, and the command benches report no time of their own):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 278.0 |
-| residue/psrr | 16 | 164.2 |
-| residue/calcomp | 16 | 58.8 |
-| residue/common_mode | 12 | 29.7 |
-| residue/settling | 4 | 28.9 |
-| residue/loops | 4 | 9.3 |
-| residue/subadc_check | 4 | 6.3 |
+| residue/stage | 12 | 246.3 |
+| residue/psrr | 16 | 143.6 |
+| residue/calcomp | 20 | 77.8 |
+| residue/common_mode | 12 | 27.1 |
+| residue/settling | 4 | 27.0 |
+| residue/loops | 4 | 7.0 |
 | ota_main/loops | 4 | 4.9 |
-| residue/noise | 4 | 2.7 |
-| ota_aux/loops | 4 | 2.7 |
-| residue/replica | 4 | 1.4 |
+| residue/subadc_check | 4 | 4.2 |
+| ota_aux/loops | 4 | 2.3 |
+| residue/noise | 4 | 2.1 |
+| residue/replica | 4 | 1.0 |
 | residue/small_switches | 4 | 0.4 |
 | residue/switch | 4 | 0.0 |
-| all decks | 92 | 587.2 |
+| all decks | 96 | 543.8 |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
 | residue/model | 4 | not timed (command bench) |

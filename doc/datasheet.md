@@ -87,7 +87,7 @@ arrays, comparators, clock generator). The noise row is an estimate from .noise 
 ngspice has no periodic noise analysis. The model rows come from the model bench.
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 069bc59, 93 minutes of wall time and 663 CPU minutes on 8 cores. Every row was met, but `signoff/residue.toml` ended in SIGNOFF FAIL, because the planted trim fault was not caught: under it the model bench's comparator run found the span outside its search range and the bench gave no trim steps. The next commit widens that search (`doc/design_notes.rst`, Comparator search too narrow for the trim fault), and its runs of the trim fault gave trim_step_min of -0.42 to -0.49 % at the four corners, so the fault is caught (from `signoff run signoff/residue.toml --only faults`, whose verdict was not awaited). The whole of `.ci/run` was not rerun. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and three of the four planted faults were caught. Items not yet built or met stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 52c3039, 97 minutes of wall time and 635 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI and one mismatch sample that calibrated one code off the nearest, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
 | input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.3 | uV rms | ff_hot | 135.69 | 215.3 | met on the schematic |
 | input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 71.332 | dB | tt sample 9 | 71.332 | 78.762 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.23398 | mV | tt sample 7 | 0.014313 | 0.23398 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.20351 | mV | tt sample 14 | 0.035004 | 0.20351 | met on the schematic |
 | largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.0082384 | pp | tt | 0.0082384 | 0.0082384 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
@@ -124,6 +124,7 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
 | settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
 | settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.11163 | mV | ff_hot | 0.047265 | 0.11163 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2703 | mV | ss_hot | 0.0223 | 5.2703 | met on the schematic |
 | auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.8333 | mV | ff_hot | 5.0816 | 9.8333 | met on the schematic |
@@ -146,7 +147,7 @@ the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 i
 the model's figure beside it is the product-of-errors prediction.
 
 <!-- model start: written by scripts/doc_tables.py -->
-From the model bench of the clean-clone run of 069bc59 (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, the comparator offset from the comparator bench driven by the signal path, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
+From the model bench of the clean-clone run of 52c3039 (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, the comparator offset from the comparator bench driven by the signal path, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
 
 | Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Sub-ADC low (mV) | Sub-ADC high (mV) | Comparator noise (mV) | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -166,19 +167,19 @@ coherent sine near Nyquist (-0.5 dBFS), and a full-scale ramp with 256 samples i
 that most seeds latched. The gain error limit is 0.15 % (stretch 0.05 %) and the SNDR stretch is 58 dB.
 
 <!-- records start: written by scripts/doc_tables.py -->
-From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of 069bc59 (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
+From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of 52c3039 (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
 
 | Corner | Seeds | Latched codes (seeds) | Nearest code | Mean gain error (%) | Sigma (%) | Worst (%) | Seeds over 0.15 % | Seeds over 0.05 % | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 14 (5), 15 (301), 16 (645), 17 (49) | 16 | 0.0035 | 0.0331 | 0.1081 | 0 | 54 | 60.81 | 86.0 | 0.074 | 0.080 |
-| ss_cold | 1000 | 15 (223), 16 (755), 17 (22) | 16 | 0.0011 | 0.0300 | 0.0787 | 0 | 245 | 61.08 | 85.2 | 0.082 | 0.063 |
-| ss_hot | 1000 | 14 (5), 15 (286), 16 (666), 17 (43) | 16 | 0.0044 | 0.0357 | 0.1211 | 0 | 334 | 60.82 | 85.9 | 0.074 | 0.080 |
-| ff_hot | 1000 | 14 (19), 15 (319), 16 (543), 17 (118), 18 (1) | 16 | 0.0194 | 0.0363 | 0.1138 | 0 | 339 | 60.57 | 87.1 | 0.074 | 0.072 |
+| tt | 1000 | 14 (5), 15 (317), 16 (633), 17 (45) | 16 | 0.0047 | 0.0332 | 0.1081 | 0 | 50 | 60.81 | 86.0 | 0.074 | 0.080 |
+| ss_cold | 1000 | 15 (205), 16 (770), 17 (25) | 16 | -0.0003 | 0.0295 | 0.0787 | 0 | 230 | 61.08 | 85.2 | 0.082 | 0.063 |
+| ss_hot | 1000 | 14 (5), 15 (289), 16 (666), 17 (40) | 16 | 0.0048 | 0.0355 | 0.1211 | 0 | 334 | 60.82 | 85.9 | 0.074 | 0.080 |
+| ff_hot | 1000 | 14 (19), 15 (322), 16 (540), 17 (118), 18 (1) | 16 | 0.0196 | 0.0364 | 0.1138 | 0 | 342 | 60.57 | 87.1 | 0.074 | 0.072 |
 <!-- records end -->
 
 No seed ends above the gain error limit of 0.15 % at any corner (0.121 % at worst, ss_hot). In the run
 before, with the comparator offset from a bench that saw only its static offset, 2 of 1000 seeds at ff_hot
-ended above it. The stretch goal of 0.05 % is missed in 54 (tt) to 339 (ff_hot) of the 1000 seeds, because
+ended above it. The stretch goal of 0.05 % is missed in 50 (tt) to 342 (ff_hot) of the 1000 seeds, because
 one trim step (0.052 % at ff_hot to 0.065 % at ss_cold) is about the stretch goal itself, and the
 comparator noise (0.65 to 1.02 mV per decision) moves the latched code from the nearest one in a quarter to
 almost half of the seeds. The model's noisy calibrations centre on code 16 at every corner, as the transistor
@@ -189,7 +190,7 @@ stage does.
 The plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run and the
 model records named below.
 
-The sign-off run is the clean-clone run of 069bc59 (`.ci/run`), and the model records were made by `make records` from its
+The sign-off run is the clean-clone run of 52c3039 (`.ci/run`), and the model records were made by `make records` from its
 model bench. Every transistor curve is at the four corners with both amplifiers extracted from their layouts
 and the other blocks as schematics.
 
@@ -197,34 +198,34 @@ and the other blocks as schematics.
 
 Held residue over the stage bench's input staircase after calibration, against the ideal 2 vin - d vref, and
 each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.033 LSB at
-tt and 0.025 LSB at ss_cold (stage bench, the clean-clone run of 069bc59).
+tt and 0.025 LSB at ss_cold (stage bench, the clean-clone run of 52c3039).
 
 ![Settling](settling.png)
 
 Residue through the 45 ns amplify phase after a full-scale step of either sign, and its error against the
-residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of 069bc59).
+residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of 52c3039).
 
 ![Loop gains](loop_gains.png)
 
 Magnitude and phase of the main and auxiliary differential loop gains in the amplify phase (loop bench,
-the clean-clone run of 069bc59).
+the clean-clone run of 52c3039).
 
 ![Noise density](noise_density.png)
 
 Noise density of the residue across the adder capacitors in the amplify phase, and referred to the input by
 the stage gain of 2. This is an estimate from .noise, because ngspice has no periodic noise analysis, and the
-sampled kT/C is not in it (noise bench, the clean-clone run of 069bc59).
+sampled kT/C is not in it (noise bench, the clean-clone run of 52c3039).
 
 ![Calibration](calibration.png)
 
 Trim code and done against clocks after reset release, through calibration and the staircase that follows.
-Calibration ends at code 16 at every corner (stage bench, the clean-clone run of 069bc59).
+Calibration ends at code 16 at every corner (stage bench, the clean-clone run of 52c3039).
 
 ![Spectrum](spectrum.png)
 
 Output spectrum of the pipeline in dBFS for a coherent sine of 32,635 cycles in 65,536 samples at 10 MS/s
 (4.98 MHz, -0.5 dBFS), with the stage's estimated noise, at the code that most seeds latched. This comes from
-the model (`make records`, parameters from the clean-clone run of 069bc59).
+the model (`make records`, parameters from the clean-clone run of 52c3039).
 
 ![Main amplifier layout](ota_main_layout.png) ![Auxiliary amplifier layout](ota_aux_layout.png)
 
