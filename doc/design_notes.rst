@@ -340,7 +340,30 @@ Calibration one code off in one mismatch sample
    charge. Over six mismatch samples at tt the comparator bench gave -0.23 to +0.06 mV, no narrower than
    before, and at ss_cold the minimum short left 37 uV across the summing nodes at the fall of p2e (0.085 mV
    offset against 0.053 mV). The offset under mismatch is therefore not the wide short's charge, and the
-   change was not kept. The row stays in ``signoff/pending``.
+   change was not kept.
+
+   Three more runs of the comparator bench at tt over 16 mismatch samples (dev runs, not kept) looked for
+   the part that sets the spread. Each scaled one group of devices without changing their number or order,
+   so each sample keeps its draws and moves only by the scaled group. Against the clean-clone run of
+   52c3039 (signed offsets with a standard deviation of 0.100 mV over the samples, worst 0.17 mV):
+
+   - Attempt 2, the latch's four input devices at four times the area (8/0.6 um): twelve samples moved by
+     5 uV or less and four by 61 to 158 uV, against the search's 62 uV bracket (sd 0.103 mV, worst
+     0.17 mV). The latch does not set the offset.
+   - Attempt 3, the input and auxiliary selects at four times the width, over the first twelve samples
+     (the run was stopped there): six moved by 3 uV or less and six by 49 to 221 uV in both directions (sd
+     0.121 mV against 0.105 mV for the same twelve, worst 0.17 mV). The selects do not set it either.
+   - A diagnostic run with the preamplifier's input devices and loads at four times the area (same
+     currents and resistances), over 15 samples (the last was stopped), widened the spread to a standard
+     deviation of 0.180 mV (worst 0.31 mV). The
+     larger gates take a larger share of the 100 fF coupling capacitors, so each stage gains less, and the
+     charge of the shorts and ties at the later stages' inputs counts for more at the comparator's input.
+
+   What sets the spread is therefore inside the preamplifier: most likely the charge of its inter-stage
+   shorts and vcm ties, which all open together at the fall of p2e, against a stage gain near 10 (the netlist's figure).
+   Opening them in order from the input, each stage storing the step of the one before, would leave only
+   the last one's charge, but each stage settles with about 7.5 ns (60 kohm on 125 fF), so that order
+   needs some 20 ns a stage inside the 48 ns phase. The row stays in ``signoff/pending``.
 
 Comparator search too narrow for the trim fault
    The planted trim fault halves the units of the trim's most significant bit, so at code 16 the span is
