@@ -45,11 +45,11 @@ bp2e p2e 0 v = v(vdd)*v(u2e)
 bp2eb p2eb 0 v = v(vdd)*(1 - v(u2e))
 
 * Calibration controls as the p1 latches pass them, 1 ns after each clock: A stores minus full
-* scale with auto-zero, B compares plus full scale, R strobes the latch while plus full scale is
-* sampled again.
-vuplus u_plus 0 pulse(0 1 103.3n 0.2n 0.2n 199.8n 300n)
-vuaz u_az 0 pulse(0 1 3.3n 0.2n 0.2n 99.8n 300n)
-vustb u_strobe 0 pulse(0 1 203.3n 0.2n 0.2n 99.8n 300n)
+* scale with auto-zero and B compares plus full scale. The latch fires at the start of the next A,
+* whose strobe_en is high with az_en.
+vuplus u_plus 0 pulse(0 1 103.3n 0.2n 0.2n 99.8n 200n)
+vuaz u_az 0 pulse(0 1 3.3n 0.2n 0.2n 99.8n 200n)
+vustb u_strobe 0 pulse(0 1 203.3n 0.2n 0.2n 99.8n 200n)
 bplus plus 0 v = v(vdd)*v(u_plus)
 baz az_en 0 v = v(vdd)*v(u_az)
 bstb strobe_en 0 v = v(vdd)*v(u_strobe)
@@ -94,13 +94,13 @@ xpath vsp vsn refp refn vcm ibm iba p1 p1b p1e p1eb p2 p2b p2e p2eb
 + outmp outmn outap outan outmp outmn outap outan resmp resmn resap resan vdd 0 signal_path
 xdut outmp outmn outap outan refp refn vcm ibc p1 p1b p2 p2b p2e p2eb plus az_en strobe_en cmp vdd 0 calcomp
 
-* Successive approximation of the shift x, from the third comparison on
-* The first two comparisons run while the common-mode loops settle, and their decisions are not used.
+* Successive approximation of the shift x, from the fourth comparison on
+* The first three comparisons run while the common-mode loops settle, and their decisions are not used.
 * After each later strobe a 10 ns current pulse moves x by the step, down where the comparator found
 * the span too large and up otherwise, and the step halves every comparison. The first step is large
 * enough to follow a stage whose trim array is far from calibrated at code 16.
-vuwin u_win 0 pulse(0 1 836n 0.2n 0.2n 9.8n 300n)
-bpump 0 x i = v(u_win)*{step_first}*pow(0.5, floor((time - 600n)/300n))*1e-4*(v(cmp) > 0.5*v(vdd) ? -1 : 1)
+vuwin u_win 0 pulse(0 1 836n 0.2n 0.2n 9.8n 200n)
+bpump 0 x i = v(u_win)*{step_first}*pow(0.5, floor((time - 800n)/200n))*1e-4*(v(cmp) > 0.5*v(vdd) ? -1 : 1)
 cx x 0 1p
 rx x 0 1e12
 
@@ -108,8 +108,8 @@ rx x 0 1e12
 .save v(p1) v(p2e) v(plus) v(az_en) v(strobe_en) v(outmp) v(outmn) v(outap) v(outan) v(refp) v(refn) v(cmp) v(x) i(vdd)
 
 .control
-* nine comparisons after the first two, to the last strobe
-tran 1n 3260n
+* nine comparisons after the first three, to the last strobe
+tran 1n 2460n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

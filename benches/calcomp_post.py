@@ -18,10 +18,11 @@ MIN_COMPARISONS = 5
 
 
 def clocks(data):
-    """Each clock's kind (A, B or R) and its reading: the weighed sum and vref, or the decision.
+    """Each clock's readings in order: the decision of a strobe (R), then the cycle (A or B).
 
-    A clock is told by the control levels in the middle of its p1. A and B are read just before p2e
-    falls, where the comparator's input capacitors take the outputs, and R in the strobe's p1.
+    A clock is told by the control levels in the middle of its p1. The latch fires at the start of a
+    clock with strobe_en high, which is also the next comparison's A, so its decision is read in that p1.
+    A and B are read just before p2e falls, where the comparator's input capacitors take the outputs.
     """
     time = column(data, "time")
     p1 = column(data, "v(p1)")
@@ -35,20 +36,22 @@ def clocks(data):
     total = (column(data, "v(outmp)") - column(data, "v(outmn)")
              + column(data, "v(outap)") - column(data, "v(outan)"))
     vref = column(data, "v(refp)") - column(data, "v(refn)")
+    az_en, plus, strobe_en, cmp = (column(data, name) for name in ("v(az_en)", "v(plus)", "v(strobe_en)", "v(cmp)"))
     result = []
     for start in starts:
         end = ends[ends > start]
         if end.size == 0:
             break
         middle = 0.5 * (start + end[0])
-        az = at(time, column(data, "v(az_en)"), middle) > half
-        plus = at(time, column(data, "v(plus)"), middle) > half
-        strobe = at(time, column(data, "v(strobe_en)"), middle) > half
-        if az + plus + strobe == 0 or (az and (plus or strobe)):
-            raise MeasurementError(f"controls az_en {az:d}, plus {plus:d}, strobe_en {strobe:d} at {middle * 1e9:.1f} ns")
+        az = at(time, az_en, middle) > half
+        compare = at(time, plus, middle) > half
+        strobe = at(time, strobe_en, middle) > half
+        if az + compare + strobe == 0 or (compare and (az or strobe)):
+            raise MeasurementError(f"controls az_en {az:d}, plus {compare:d}, strobe_en {strobe:d} at {middle * 1e9:.1f} ns")
         if strobe:
-            decision = at(time, column(data, "v(cmp)"), end[0] - DECISION_LEAD) > half
+            decision = at(time, cmp, end[0] - DECISION_LEAD) > half
             result.append({"start": start, "kind": "R", "decision": bool(decision)})
+        if not (az or compare):
             continue
         fall = p2e_falls[p2e_falls > end[0]]
         if fall.size == 0:

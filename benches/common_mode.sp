@@ -1,4 +1,6 @@
 common modes of both amplifiers and the main amplifier's memory, clocked in the stage network from power-up
+* Crossed corners only (make crossed). The sign-off takes these rows from the stage bench, which runs
+* from power-up with the clock generator and the calibration logic.
 .include $ROOT/ip/signal_path.sp
 .include $ROOT/ip/calcomp.sp
 .include $ROOT/ip/ota_main.sp

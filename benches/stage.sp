@@ -26,7 +26,7 @@ vclk clk_s 0 pulse(0 {vdd_logic} 10n 0.2n 0.2n 49.8n 100n)
 rclk clk_s clk 50
 vrst rst_n 0 pwl(0 0 330n 0 330.2n {vdd_logic})
 
-* differential input from 100 ohm, one level a clock from clock 51 on, changed 30 ns before each clock edge
+* differential input from 100 ohm, one level a clock from clock 41 on, changed 30 ns before each clock edge
 .include $ROOT/benches/stage_input.inc
 rinp inp_s inp 50
 rinn inn_s inn 50
@@ -48,16 +48,16 @@ xdut vdd 0 vdd_logic inp inn refp refn vcm iref clk cal plus az_en strobe_en
 * run at tt on the extracted cells took a third fewer time points, and its residues matched a
 * reltol = 1e-4 run of the default within 9.2 uV. At xtrtol = 7 the calibration comparator misjudged the span.
 .options method=gear reltol=1e-3 klu xtrtol=3
-.save v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan)
+.save v(clk) v(xdut.p1) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan)
 + v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn)
 + v(dhi) v(dlo) v(done) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(inp_s) v(inn_s) i(vdd)
 
 .control
-tran 1n 6.45u
+tran 1n 5.45u
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata stage.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(done) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(inp_s) v(inn_s) i(vdd)
+wrdata stage.txt v(clk) v(xdut.p1) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(done) v(rst_n) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(inp_s) v(inn_s) i(vdd)
 * CPU time of the analyses, for the README
 rusage time
 .endc

@@ -15,6 +15,10 @@ LIVE_LEAD = 0.3e-9
 FIT_START = 1.0e-6
 MIN_AUX_SPREAD = 2e-3
 MAX_CONDITION = 1e3
+CM_CLOCKS = 23
+MEMORY_LEAD = 1e-9
+MEMORY_MIN_RESIDUE = FULL_SCALE / 8
+MEMORY_MIN_EACH_SIGN = 2
 
 
 class MeasurementError(Exception):
@@ -185,6 +189,47 @@ def adder_figures(converted, after):
             "adder_residue_uv": residue_term * FULL_SCALE / 2 * 1e6}
 
 
+def common_mode_figures(data, clock_edges, converted, logic_high):
+    """Both common modes after CM_CLOCKS clocks, and the main amplifier's memory from then on.
+
+    The memory is the part of the main output at the end of a sample phase that follows the residue
+    before it, fitted over every full-scale residue with a constant beside it, so that the main amplifier's
+    own offset in the sample phase is not taken for memory.
+    """
+    if clock_edges.size <= CM_CLOCKS:
+        raise MeasurementError(f"the run has {clock_edges.size} clocks, fewer than the {CM_CLOCKS + 1} needed")
+    edge = clock_edges[CM_CLOCKS]
+    reading = [c for c in converted if abs(c["edge"] - edge) < 1e-12]
+    if not reading:
+        raise MeasurementError(f"no residue is frozen after clock {CM_CLOCKS}")
+    cm_main_mv = (reading[0]["cm_main"] - VCM) * 1e3
+    cm_aux_mv = (reading[0]["cm_aux"] - VCM) * 1e3
+
+    time = column(data, "time")
+    p1_falls = crossings(time, column(data, "v(xdut.p1)"), logic_high / 2, False)
+    main = column(data, "v(xdut.outmp)") - column(data, "v(xdut.outmn)")
+    before, left = [], []
+    for conversion in converted:
+        residue = conversion["live"] - conversion["aux"]
+        following = p1_falls[p1_falls > conversion["sample"]]
+        if conversion["edge"] < edge or abs(residue) < MEMORY_MIN_RESIDUE or following.size == 0:
+            continue
+        before.append(residue)
+        left.append(at(time, main, following[0] - MEMORY_LEAD))
+    before = np.array(before)
+    if min(np.count_nonzero(before > 0), np.count_nonzero(before < 0)) < MEMORY_MIN_EACH_SIGN:
+        raise MeasurementError(f"too few full-scale residues of each sign after clock {CM_CLOCKS} to fit the memory")
+    (slope, offset), *_ = np.linalg.lstsq(np.column_stack([before, np.ones_like(before)]), np.array(left), rcond=None)
+    return {
+        "cm_main_mv": cm_main_mv,
+        "cm_aux_mv": cm_aux_mv,
+        "cm_main_abs_mv": abs(cm_main_mv),
+        "cm_aux_abs_mv": abs(cm_aux_mv),
+        "memory_pct": abs(slope) * 100,
+        "memory_offset_mv": offset * 1e3,
+    }
+
+
 def power_mw(data, start, stop, supply):
     time = column(data, "time")
     current = -column(data, "i(vdd)")
@@ -209,6 +254,7 @@ def figures(data, supply, logic_high):
     result.update(staircase)
     result["power_mw"] = power_mw(data, steps[0]["edge"] - 100e-9, steps[-1]["edge"], supply)
     result["trim_code"] = trim_code(data, logic_high)
+    result.update(common_mode_figures(data, clock_edges, converted, logic_high))
     result.update(adder_figures(converted, FIT_START))
     return result
 

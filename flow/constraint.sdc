@@ -11,9 +11,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs
-# The calibration comparator fires a few nanoseconds into the strobe cycle (p1 delayed by about 1 ns,
-# then the latch) and holds cmp until the next strobe, so cmp is settled long before 20 ns and cannot
-# move within 1 ns of the edge. The reset is given the same window.
+# The calibration comparator fires a few nanoseconds into the clock after cycle B (p1 delayed by about
+# 1 ns, then the latch) and holds cmp until the next strobe, so cmp is settled long before 20 ns and
+# cannot move within 1 ns of the edge. In that clock cmp reaches trim without a register, so the path
+# must fit between this delay and the outputs' own. The reset is given the same window.
 set data_inputs [all_inputs -no_clocks]
 set_input_delay -clock clk -max 20 $data_inputs
 set_input_delay -clock clk -min 1 $data_inputs

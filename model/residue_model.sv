@@ -21,6 +21,7 @@ module residue_model (
 
     localparam real PI = 3.14159265358979323846;
     localparam int  NOISE_SCALE = 1000000;
+    localparam real LATCH_DELAY = 2.0;
 
     stage_parameters parameters ();
 
@@ -47,6 +48,7 @@ module residue_model (
     real  compared_sum;
     logic stored = 1'b0;
     logic compared = 1'b0;
+    logic [4:0] stored_code;
 
     // sub-ADC
     function automatic int subadc(input real sampled);
@@ -188,23 +190,29 @@ module residue_model (
             residue  <= held_residue(main, aux);
             decision <= d;
 
-            // Calibration comparator on the edges and control levels of model/calibration_path.sv: cycle A
-            // stores, cycle B compares, and the strobe clock latches the decision that cal_ctrl reads at the
-            // next rising edge.
+            // Calibration comparator cycles on the edges and control levels of model/calibration_path.sv
             if (cal && az_en && !plus) begin
-                stored_sum = weighed_sum(main, aux);
-                stored     = 1'b1;
-            end else if (cal && plus && !strobe_en) begin
+                stored_sum  = weighed_sum(main, aux);
+                stored_code = trim;
+                stored      = 1'b1;
+            end else if (cal && plus) begin
                 compared_sum = weighed_sum(main, aux);
-                compared     = 1'b1;
-            end else if (cal && strobe_en) begin
-                if (stored && compared)
-                    cmp <= (compared_sum - stored_sum - 2.0 * vref + comparator_offset_v + comparator_noise()) > 0.0;
-                else
-                    cmp <= 1'bx;
-                stored   = 1'b0;
-                compared = 1'b0;
+                compared     = stored && (trim === stored_code);
             end
+        end
+    end
+
+    // The latch fires just after the rising edge of a strobe clock and holds its decision until the next
+    // strobe. Cycles on two codes, or a strobe without both cycles, give an unknown decision.
+    always @(posedge clk) begin
+        #(LATCH_DELAY);
+        if (strobe_en === 1'b1 && ready === 1'b1) begin
+            if (stored && compared)
+                cmp <= (compared_sum - stored_sum - 2.0 * vref + comparator_offset_v + comparator_noise()) > 0.0;
+            else
+                cmp <= 1'bx;
+            stored   = 1'b0;
+            compared = 1'b0;
         end
     end
 

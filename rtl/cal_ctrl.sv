@@ -1,10 +1,11 @@
 // Start-up calibration of the adder trim.
 // After reset we wait for the common-mode loops, then binary-search the trim from code 16 with one
-// three-clock comparison per bit (A stores minus full scale, B connects plus full scale, R strobes the
-// latch), and the decision is read at the start of the next comparison so no cycle runs on a stale code.
-// Eight tracking comparisons then step the code up or down by one. Each counts as its code plus its decision,
-// the code on the far side of the threshold it tested, and the rounded mean of these is latched as the final
-// trim before done is raised, so comparator noise leaves the result centred on the nearest code.
+// two-clock comparison per bit: A stores minus full scale and B compares plus full scale. The latch fires
+// at the start of the next clock, and its decision reaches the trim combinationally during that clock's
+// sample phase, while the p1 latches are open and the trim buses sit on vcm, so no cycle runs on a stale
+// code. Eight tracking comparisons then step the code up or down by one. Each counts as its code plus its
+// decision, the code on the far side of the threshold it tested, and the rounded mean of these is latched
+// as the final trim before done is raised, so comparator noise leaves the result centred on the nearest code.
 `timescale 1ns/1ps
 
 module cal_ctrl #(
@@ -22,11 +23,12 @@ module cal_ctrl #(
     output logic       done
 );
 
-    typedef enum logic [2:0] {WAIT, STORE, COMPARE, STROBE, FINISHED} state_t;
+    typedef enum logic [2:0] {WAIT, STORE, COMPARE, LAST, FINISHED} state_t;
 
     localparam int TRACK_SHIFT = $clog2(TRACK_STEPS);
 
     state_t     state;
+    logic       decided;
     logic [3:0] wait_count;
     logic [2:0] bit_index;
     logic       searching;
@@ -36,8 +38,10 @@ module cal_ctrl #(
 
     logic [4:0] searched_code;
     logic [4:0] stepped_code;
+    logic [4:0] decided_code;
     logic [8:0] next_sum;
     logic [8:0] rounded_sum;
+    logic [4:0] final_code;
 
     // decision applied to the code under test
     always_comb begin
@@ -52,13 +56,16 @@ module cal_ctrl #(
         else
             stepped_code = (code == 5'd0) ? code : code - 5'd1;
 
-        next_sum    = code_sum + {4'd0, code} + {8'd0, cmp};
-        rounded_sum = (next_sum + 9'(TRACK_STEPS / 2)) >> TRACK_SHIFT;
+        decided_code = searching ? searched_code : stepped_code;
+        next_sum     = code_sum + {4'd0, code} + {8'd0, cmp};
+        rounded_sum  = (next_sum + 9'(TRACK_STEPS / 2)) >> TRACK_SHIFT;
+        final_code   = (rounded_sum > 9'd31) ? 5'd31 : 5'(rounded_sum);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= WAIT;
+            decided     <= 1'b0;
             wait_count  <= '0;
             bit_index   <= 3'd4;
             searching   <= 1'b1;
@@ -73,30 +80,34 @@ module cal_ctrl #(
                     else
                         wait_count <= wait_count + 4'd1;
 
-                STORE:
+                // the previous comparison's decision, read during this clock, becomes the code
+                STORE: begin
                     state <= COMPARE;
-
-                COMPARE:
-                    state <= STROBE;
-
-                // the latch decides during this clock; its result is read on the next edge
-                STROBE: begin
-                    state <= STORE;
-                    if (searching) begin
-                        code <= searched_code;
-                        if (bit_index == 3'd0)
-                            searching <= 1'b0;
-                        else
-                            bit_index <= bit_index - 3'd1;
-                    end else begin
-                        code        <= stepped_code;
-                        code_sum    <= next_sum;
-                        track_count <= track_count + 4'd1;
-                        if (track_count == 4'(TRACK_STEPS - 1)) begin
-                            code  <= (rounded_sum > 9'd31) ? 5'd31 : rounded_sum[4:0];
-                            state <= FINISHED;
+                    if (decided) begin
+                        code <= decided_code;
+                        if (searching) begin
+                            if (bit_index == 3'd0)
+                                searching <= 1'b0;
+                            else
+                                bit_index <= bit_index - 3'd1;
+                        end else begin
+                            code_sum    <= next_sum;
+                            track_count <= track_count + 4'd1;
                         end
                     end
+                end
+
+                COMPARE: begin
+                    decided <= 1'b1;
+                    if (!searching && track_count == 4'(TRACK_STEPS - 1))
+                        state <= LAST;
+                    else
+                        state <= STORE;
+                end
+
+                LAST: begin
+                    code  <= final_code;
+                    state <= FINISHED;
                 end
 
                 default:
@@ -105,12 +116,19 @@ module cal_ctrl #(
         end
     end
 
+    // The trim follows cmp while a decision is read, so the latch's answer reaches the p1 latches in
+    // the same sample phase.
     always_comb begin
-        cal       = (state == STORE) || (state == COMPARE) || (state == STROBE);
-        plus      = (state == COMPARE) || (state == STROBE);
+        cal       = (state == STORE) || (state == COMPARE);
+        plus      = (state == COMPARE);
         az_en     = (state == STORE);
-        strobe_en = (state == STROBE);
-        trim      = code;
+        strobe_en = ((state == STORE) && decided) || (state == LAST);
+        if ((state == STORE) && decided)
+            trim = decided_code;
+        else if (state == LAST)
+            trim = final_code;
+        else
+            trim = code;
         done      = (state == FINISHED);
     end
 

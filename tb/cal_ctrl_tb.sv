@@ -30,6 +30,7 @@ module calibration_run #(
 
     int   nearest;
     int   latched;
+    int   stale_cycles;
     int   clocks;
     logic moved;
 
@@ -57,7 +58,8 @@ module calibration_run #(
         .az_en     (az_en),
         .strobe_en (strobe_en),
         .trim      (trim),
-        .cmp       (cmp)
+        .cmp       (cmp),
+        .stale_cycles (stale_cycles)
     );
 
     function automatic int nearest_code(input real code);
@@ -129,6 +131,10 @@ module calibration_run #(
         end
         if (moved)
             fail($sformatf("trim or done moved within %0d clocks after done", HOLD_CLOCKS));
+
+        // every cycle B ran on its cycle A's code
+        if (stale_cycles != 0)
+            fail($sformatf("%0d comparisons ran cycles A and B on different codes", stale_cycles));
 
         finished = 1'b1;
     end
@@ -215,11 +221,11 @@ module cal_ctrl_tb;
         end
     end
 
-    // After a release the search runs in clocks 8 to 22, the tracking in clocks 23 to 46, and done is
-    // raised in clock 47.
+    // After a release the search runs in clocks 8 to 17, the tracking in clocks 18 to 33, the last decision
+    // is read in clock 34, and done is raised in clock 35.
     for (genvar index = 0; index < RESET_RUNS; index++) begin : restart
-        localparam int AT = (index == 0) ? 4 : (index == 1) ? 10 : (index == 2) ? 13 : (index == 3) ? 17 :
-                            (index == 4) ? 21 : (index == 5) ? 23 : (index == 6) ? 35 : 60;
+        localparam int AT = (index == 0) ? 4 : (index == 1) ? 9 : (index == 2) ? 12 : (index == 3) ? 15 :
+                            (index == 4) ? 18 : (index == 5) ? 26 : (index == 6) ? 34 : 45;
         localparam real CODE = 3.3 + 3.9 * index;
         localparam int INDEX = RESET_FIRST + index;
         calibration_run #(.BEST_CODE(CODE), .RESET_AT(AT)) run (

@@ -20,12 +20,13 @@ def window(time, start, stop):
 
 
 def write_run(path, excesses, threshold, vref=0.8, aux=0.3e-3, swap_main=False):
-    """Comparisons A, B, R from clock 0; each compare clock's span exceeds 2 vref by the given excess.
+    """Comparisons A, B from clock 0, with the strobe in the next A; each B's span exceeds 2 vref by the excess.
 
     The decision is high where the excess lies above the threshold. Clocks 0 to 5 fall in the settling
     time and carry a wrong decision, which must not count.
     """
-    clocks = 3 * (len(excesses) + 2)
+    comparisons = len(excesses) + 3
+    clocks = 2 * comparisons + 1
     time = np.arange(0, clocks * 100e-9, 0.1e-9)
     columns = {name: np.zeros_like(time) for name in NAMES}
     columns["time"] = time
@@ -35,25 +36,25 @@ def write_run(path, excesses, threshold, vref=0.8, aux=0.3e-3, swap_main=False):
     aux_out = np.zeros_like(time)
     for clock in range(clocks):
         base = clock * 100e-9
-        comparison, kind = divmod(clock, 3)
+        comparison, kind = divmod(clock, 2)
         columns["v(p1)"] += VDD * window(time, base + 2.5e-9, base + 51.6e-9)
         columns["v(p2e)"] += VDD * window(time, base + 52.5e-9, base + 100.5e-9)
         controls = window(time, base + 3.3e-9, base + 103.3e-9)
-        excess = 5e-3 if comparison < 2 else excesses[comparison - 2]
+        excess = 5e-3 if comparison < 3 or comparison >= len(excesses) + 3 else excesses[comparison - 3]
         amplify = window(time, base + 52.5e-9, base + 101.6e-9)
         if kind == 0:
             columns["v(az_en)"] += VDD * controls
             main += amplify * (-vref + 0.2e-3)
             aux_out += amplify * (-aux)
-        elif kind == 1:
+            if comparison > 0:
+                previous = 5e-3 if comparison < 4 else excesses[comparison - 4]
+                decision = comparison > 3 and previous > threshold
+                columns["v(strobe_en)"] += VDD * controls
+                columns["v(cmp)"] += VDD * decision * window(time, base + 4e-9, base + 103.3e-9)
+        else:
             columns["v(plus)"] += VDD * controls
             main += amplify * (vref + 0.2e-3 + excess - 2 * aux)
             aux_out += amplify * aux
-        else:
-            columns["v(plus)"] += VDD * controls
-            columns["v(strobe_en)"] += VDD * controls
-            decision = comparison > 1 and excess > threshold
-            columns["v(cmp)"] += VDD * decision * window(time, base + 4e-9, base + 51.6e-9)
     sign = -1 if swap_main else 1
     columns["v(outmp)"] = 0.9 + sign * main / 2
     columns["v(outmn)"] = 0.9 - sign * main / 2

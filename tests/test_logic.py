@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import subprocess
 
 import pytest
 
@@ -58,3 +59,19 @@ def test_bench_that_does_not_compile_fails(tmp_path):
     sources = write(tmp_path, "module bench; initial begin $display(\"failures = 0\") end endmodule\n")
     with pytest.raises(logic.BenchError):
         logic.run_bench("bench", sources, "failures", tmp_path)
+
+
+def test_decision_after_the_sample_phase_is_reported(tmp_path):
+    """The logic bench on a copy whose model latch answers after the sample phase finds stale cycles."""
+    for folder in ("rtl", "model", "tb"):
+        (tmp_path / folder).mkdir()
+    for source in ("rtl/cal_ctrl.sv", "model/calibration_path.sv", "tb/cal_ctrl_tb.sv"):
+        (tmp_path / source).write_text((ROOT / source).read_text())
+    patch = ROOT / "tests" / "cases" / "logic" / "late_decision.patch"
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    sources = ["tb/cal_ctrl_tb.sv", "model/calibration_path.sv", "rtl/cal_ctrl.sv"]
+    run = tmp_path / "run"
+    run.mkdir()
+    assert logic.run_bench("cal_ctrl_tb", sources, "failures", run, root=tmp_path) > 0
+    assert "ran cycles A and B on different codes" in (run / "cal_ctrl_tb.log").read_text()

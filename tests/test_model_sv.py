@@ -383,7 +383,7 @@ def test_noiseless_calibration_code(tmp_path, changes):
     result = model_run.calibration(path, 3, tmp_path, noise=False)
     code = predicted_noiseless_code(read_parameters(path))
     assert result["noiseless"][0] == code
-    assert result["noiseless"][2] == 47
+    assert result["noiseless"][2] == 35
     assert [run[1] for run in result["runs"]] == [code] * 3
     if "adder_k" not in changes:
         assert result["nearest"][0] == 14
@@ -394,7 +394,7 @@ def test_noisy_calibration_stays_near(tmp_path):
     codes = [run[1] for run in runs]
     assert [run[0] for run in runs] == list(range(1, 201))
     assert set(codes) <= {13, 14, 15} and len(set(codes)) > 1
-    assert all(run[3] == 47 for run in runs)
+    assert all(run[3] == 35 for run in runs)
 
 
 def test_comparator_noise_spreads_codes(tmp_path):

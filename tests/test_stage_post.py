@@ -11,7 +11,7 @@ spec.loader.exec_module(stage_post)
 
 HIGH = 1.8
 PERIOD = 100e-9
-NAMES = ["time", "v(clk)", "v(xdut.p2e)", "v(xdut.p2)", "v(resmp)", "v(resmn)", "v(resap)", "v(resan)",
+NAMES = ["time", "v(clk)", "v(xdut.p1)", "v(xdut.p2e)", "v(xdut.p2)", "v(resmp)", "v(resmn)", "v(resap)", "v(resan)",
          "v(xdut.outmp)", "v(xdut.outmn)", "v(xdut.outap)", "v(xdut.outan)", "v(refp)", "v(refn)",
          "v(dhi)", "v(dlo)", "v(done)", "v(rst_n)", "v(trim0)", "v(trim1)", "v(trim2)", "v(trim3)", "v(trim4)",
          "v(inp_s)", "v(inn_s)", "i(vdd)"]
@@ -23,13 +23,15 @@ def ideal_code(vin):
 
 
 def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 0.05, -0.05), settle_clock=5,
-              done_clock=20, current=1e-3, bad_level=None, bad_error=0.0, adder_k=0.0, hold_step=0.0, residue_term=0.0):
+              done_clock=20, current=1e-3, bad_level=None, bad_error=0.0, adder_k=0.0, hold_step=0.0, residue_term=0.0,
+              cm_shift=0.0, aux_cm_shift=0.0, memory=0.0, sample_offset=0.0):
     """A stage that freezes gain * ideal residue at each p2e fall, with the bench's clocking."""
     clocks = 22 + len(levels) + 2
     step = 0.5e-9
     time = np.arange(0, clocks * PERIOD, step)
     phase = np.mod(time - 10e-9, PERIOD)
     clk = np.where((phase >= 0) & (phase < 50e-9), HIGH, 0.0)
+    p1 = np.where((phase >= 2e-9) & (phase < 49.5e-9), HIGH, 0.0)
     p2e = np.where((phase >= 52e-9) | (phase < 0.5e-9), HIGH, 0.0)
     p2 = np.where((phase >= 52e-9) | (phase < 1.5e-9), HIGH, 0.0)
     edge_index = np.floor((time - 10e-9) / PERIOD).astype(int)
@@ -58,17 +60,21 @@ def waveforms(gain=1.0, levels=(0.8, -0.8, 0.6, -0.6, 0.21, -0.21, 0.19, -0.19, 
         live_main[amplify] = value - aux
         live_aux[amplify] = aux
         frozen = (edge_index == clock + 1) & (phase < 2e-9)
+        # the next sample phase keeps a part of the main output and the main amplifier's own offset
+        sampling = (edge_index == clock + 1) & (phase >= 2e-9) & (phase < 50e-9)
+        live_main[sampling] = memory * (value - aux) + sample_offset
         residue[frozen] = value + adder_k * aux + residue_term * value + hold_step
     # settles 10 ns before the clock edge, clear of the sample grid
-    cm_main = np.where(time >= 10e-9 + settle_clock * PERIOD - 10e-9, 0.9, 0.7)
+    cm_main = np.where(time >= 10e-9 + settle_clock * PERIOD - 10e-9, 0.9 + cm_shift, 0.7)
+    cm_aux = cm_main + aux_cm_shift
     done = np.where(time > 10e-9 + done_clock * PERIOD + 0.5e-9, HIGH, 0.0)
     rst_n = np.where(time > 1030e-9, HIGH, 0.0)
     columns = {
-        "time": time, "v(clk)": clk, "v(xdut.p2e)": p2e, "v(xdut.p2)": p2,
+        "time": time, "v(clk)": clk, "v(xdut.p1)": p1, "v(xdut.p2e)": p2e, "v(xdut.p2)": p2,
         "v(resap)": 0.9 + residue / 4, "v(resmn)": 0.9 - residue / 4,
         "v(resan)": 0.9 - residue / 4, "v(resmp)": 0.9 + residue / 4,
         "v(xdut.outmp)": cm_main + live_main / 2, "v(xdut.outmn)": cm_main - live_main / 2,
-        "v(xdut.outap)": cm_main + live_aux / 2, "v(xdut.outan)": cm_main - live_aux / 2,
+        "v(xdut.outap)": cm_aux + live_aux / 2, "v(xdut.outan)": cm_aux - live_aux / 2,
         "v(refp)": np.full_like(time, 1.3), "v(refn)": np.full_like(time, 0.5),
         "v(dhi)": dhi, "v(dlo)": dlo, "v(done)": done, "v(rst_n)": rst_n,
         "v(trim0)": np.full_like(time, HIGH), "v(trim1)": np.zeros_like(time), "v(trim2)": np.zeros_like(time),
@@ -186,4 +192,37 @@ def test_adder_factor_needs_auxiliary_spread():
     columns = waveforms()
     columns["v(xdut.outap)"] = columns["v(xdut.outan)"].copy()
     with pytest.raises(stage_post.MeasurementError):
+        stage_post.figures(columns, 1.8, HIGH)
+
+
+def test_common_modes_after_23_clocks():
+    result = stage_post.figures(waveforms(cm_shift=3e-3, aux_cm_shift=-10e-3), 1.8, HIGH)
+    assert result["cm_main_mv"] == pytest.approx(3, abs=1e-6)
+    assert result["cm_aux_mv"] == pytest.approx(-7, abs=1e-6)
+    assert result["cm_main_abs_mv"] == pytest.approx(3, abs=1e-6)
+    assert result["cm_aux_abs_mv"] == pytest.approx(7, abs=1e-6)
+    swapped = stage_post.figures(waveforms(cm_shift=-7e-3, aux_cm_shift=10e-3), 1.8, HIGH)
+    assert swapped["cm_main_abs_mv"] == pytest.approx(7, abs=1e-6)
+    assert swapped["cm_aux_abs_mv"] == pytest.approx(3, abs=1e-6)
+
+
+@pytest.mark.parametrize("memory", [2e-4, -2e-4])
+def test_memory_apart_from_the_sample_phase_offset(memory):
+    result = stage_post.figures(waveforms(memory=memory, sample_offset=1.5e-3), 1.8, HIGH)
+    assert result["memory_pct"] == pytest.approx(0.02, rel=1e-3)
+    assert result["memory_offset_mv"] == pytest.approx(1.5, rel=1e-3)
+    doubled = stage_post.figures(waveforms(memory=2 * memory), 1.8, HIGH)
+    assert doubled["memory_pct"] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_memory_needs_full_scale_residues_of_both_signs():
+    levels = (0.8, -0.8, 0.8, 0.6, 0.6, 0.19, 0.05, -0.05, 0.19, 0.05)
+    with pytest.raises(stage_post.MeasurementError, match="each sign"):
+        stage_post.figures(waveforms(levels=levels), 1.8, HIGH)
+
+
+def test_missing_sample_phase_fails():
+    columns = waveforms()
+    del columns["v(xdut.p1)"]
+    with pytest.raises(stage_post.MeasurementError, match="p1"):
         stage_post.figures(columns, 1.8, HIGH)
