@@ -17,8 +17,20 @@ Vector order of d_cosim
 
 Decision read on a stale comparator
    A first self-check of ``cal_ctrl`` ended on wrong codes because the model comparator answered after the edge
-   at which the logic reads it. In the stage the latch decides during the strobe clock, so the decision is
-   ready a whole clock before it is read, and the check now models it that way.
+   at which the logic reads it. In the stage the latch decides at the start of its strobe clock, so the model
+   comparators now answer 2 ns after that rising edge.
+
+Comparison in two clocks
+   The first two-clock ``cal_ctrl`` registered the decision at the start of the next comparison, so that
+   comparison's cycle A ran on the old code. A third clock per comparison fixed it, at the cost of 13 clocks
+   of calibration in every stage run. The preamplifier is frozen at the fall of p2e in cycle B, so the latch
+   can fire at the start of the next clock, and ``cal_ctrl`` now passes the decision to the trim outputs
+   without a register in that clock. The p1 latches take the trim before the sample phase ends, while the
+   trim buses still sit on vcm, and the new code is registered at the next edge. Every run of the logic
+   bench checks that cycles A and B of each comparison ran on one code, and a test applies a patch that
+   delays the model latch past the sample phase to show that the check fails then. The flow times the path
+   from cmp to trim between the 20 ns input and 55 ns output delays (15.6 ns of setup slack, flow run of
+   this change).
 
 Clock generator
 ---------------

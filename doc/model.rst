@@ -39,10 +39,11 @@ e1 e2 k. For example, with the loop gains of 2700 and 224 of the example paramet
 In calibration (``cal`` high) the input is -vref with d = -1 when ``plus`` is low, and +vref with d = +1 when
 it is high, and c comes from ``coupling_cal``, which includes the half-weight unit. The comparator acts on
 the same falling edges and control levels as ``model/calibration_path.sv``. Cycle A stores when ``cal`` and
-``az_en`` are high with ``plus`` low, cycle B is taken when ``cal`` and ``plus`` are high with ``strobe_en``
-low, and the strobe clock latches the decision that ``cal_ctrl`` reads at the next rising edge. A strobe
-without both cycles since the last one gives an unknown decision, and unknown controls give a residue that is
-not a number, so a sequence fault can't pass as a plausible code.
+``az_en`` are high with ``plus`` low, and cycle B is taken when ``cal`` and ``plus`` are high. The latch fires
+2 ns after the rising edge of a clock with ``strobe_en`` high, which is the next cycle A or the last clock of
+calibration, and ``cal_ctrl`` passes its decision to the trim within that clock. A strobe without both
+cycles since the last one, or a cycle B on another code than its cycle A, gives an unknown decision, and
+unknown controls give a residue that is not a number, so a sequence fault can't pass as a plausible code.
 
 Parameter file
 --------------
@@ -202,9 +203,9 @@ the half-weight unit adds 0.0002925 in calibration. It is a test input, not a co
    * - gain error at codes 13 and 14
      - +0.0303 %, -0.0289 %
    * - noiseless calibration and nearest code
-     - 14 and 14, 47 clocks
+     - 14 and 14, 35 clocks
    * - calibration with 217 uV of stage noise, 1000 seeds
-     - code 13 in 340, 14 in 656, 15 in 4, mean gain error magnitude 0.030 %, worst 0.088 %
+     - code 13 in 313, 14 in 681, 15 in 6, mean gain error magnitude 0.030 %, worst 0.088 %
    * - sine SNDR near Nyquist at codes 14 and 16, with noise
      - 60.5 dB and 60.1 dB
 

@@ -4,7 +4,8 @@
 usage: bench_cpu.py SPEC_FOLDER [SPEC_FOLDER ...]
 
 Every deck ends with `rusage time`, which prints "Total analysis time (seconds) = N" into its run.log.
-A command bench reports no such time and is listed as not timed.
+A command bench is timed by the ngspice runs that it starts in its run folder, whose logs report the same
+line; one that starts none (Icarus, the flow) is listed as not timed.
 ngspice restarts that time at every `reset`, so a deck that resets its circuit also reports just before
 each reset, and the reports of one run add up. The time spent reading the netlist is not in that figure.
 """
@@ -25,6 +26,8 @@ def run_seconds(log):
     found = []
     for line in log.read_text(errors="replace").splitlines():
         match = LINE.match(line.strip())
+        if line.strip().startswith("Total analysis time") and not match:
+            raise CpuError(f"{log}: unparsed line {line.strip()!r}")
         if match:
             try:
                 found.append(float(match.group(1)))
@@ -35,10 +38,22 @@ def run_seconds(log):
     return sum(found)
 
 
-def bench_seconds(folder):
-    """{bench: (runs, seconds)} for one sign-off spec folder (SPEC/BENCH/RUN/run.log).
+def command_seconds(folder):
+    """Analysis time of the ngspice runs that a command bench left in its run folder, or None."""
+    found = []
+    for log in sorted(pathlib.Path(folder).glob("*.log")):
+        if log.name == "command.log":
+            continue
+        if any(line.strip().startswith("Total analysis time") for line in log.read_text(errors="replace").splitlines()):
+            found.append(run_seconds(log))
+    return sum(found) if found else None
 
-    A command bench leaves command.log instead, with no time of its own, so its seconds are None.
+
+def bench_seconds(folder):
+    """{bench: (runs, seconds, command)} for one sign-off spec folder (SPEC/BENCH/RUN/run.log).
+
+    A command bench leaves command.log instead, and is timed by the ngspice runs that it started, or
+    its seconds are None.
     """
     folder = pathlib.Path(folder)
     logs = sorted(folder.glob("*/*/run.log"))
@@ -48,30 +63,41 @@ def bench_seconds(folder):
     result = {}
     for log in logs:
         bench = log.parent.parent.name
-        runs, seconds = result.get(bench, (0, 0.0))
-        if seconds is None:
+        runs, seconds, command = result.get(bench, (0, 0.0, False))
+        if command:
             raise CpuError(f"{bench} holds both deck and command runs")
-        result[bench] = (runs + 1, seconds + run_seconds(log))
+        result[bench] = (runs + 1, seconds + run_seconds(log), False)
     for log in commands:
         bench = log.parent.parent.name
-        runs, seconds = result.get(bench, (0, None))
-        if seconds is not None:
+        runs, seconds, command = result.get(bench, (0, 0.0, True))
+        if not command:
             raise CpuError(f"{bench} holds both deck and command runs")
-        result[bench] = (runs + 1, None)
+        started = command_seconds(log.parent)
+        if runs and (seconds is None) != (started is None):
+            raise CpuError(f"{bench} started ngspice in some runs and not in others")
+        result[bench] = (runs + 1, None if started is None else seconds + started, True)
     return result
 
 
 def table(results):
     lines = ["| Bench | Runs | Analysis CPU (min) |", "|---|---|---|"]
-    timed = {bench: value for bench, value in results.items() if value[1] is not None}
+    decks = {bench: value for bench, value in results.items() if not value[2]}
+    commands = {bench: value for bench, value in results.items() if value[2]}
     total = 0.0
-    for bench, (runs, seconds) in sorted(timed.items(), key=lambda item: -item[1][1]):
+    for bench, (runs, seconds, _) in sorted(decks.items(), key=lambda item: -item[1][1]):
         lines.append(f"| {bench} | {runs} | {seconds / 60:.1f} |")
         total += seconds
-    lines.append(f"| all decks | {sum(runs for runs, _ in timed.values())} | {total / 60:.1f} |")
-    for bench, (runs, _) in sorted(results.items()):
+    lines.append(f"| all decks | {sum(runs for runs, _, _ in decks.values())} | {total / 60:.1f} |")
+    timed = {bench: value for bench, value in commands.items() if value[1] is not None}
+    for bench, (runs, seconds, _) in sorted(timed.items(), key=lambda item: -item[1][1]):
+        lines.append(f"| {bench} | {runs} | {seconds / 60:.1f} (the ngspice runs that the command started) |")
+    for bench, (runs, _, _) in sorted(commands.items()):
         if bench not in timed:
             lines.append(f"| {bench} | {runs} | not timed (command bench) |")
+    if timed:
+        everything = total + sum(seconds for _, seconds, _ in timed.values())
+        lines.append(f"| all ngspice runs | {sum(runs for runs, _, _ in decks.values()) + sum(runs for runs, _, _ in timed.values())} "
+                     f"| {everything / 60:.1f} |")
     return "\n".join(lines)
 
 

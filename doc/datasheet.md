@@ -49,10 +49,11 @@ corner. The next stage reads the residue across CA between the falls of p2e and 
 | resmp, resmn, resap, resan | output | adder plates, main and auxiliary side; the residue is (resap - resmn) - (resan - resmp) |
 
 The calibration controller `cal_ctrl` (`rtl/cal_ctrl.sv`) drives the calibration pins. It waits for the
-common-mode loops for 8 clocks, binary-searches the trim code from code 16 with one bit every three clocks
-(cycle A stores minus full scale, cycle B compares plus full scale, the third clock strobes the latch), and
-then makes eight tracking comparisons that step the code up or down by one. The rounded mean of the tracked
-codes is latched, and done rises 47 clocks after reset release.
+common-mode loops for 8 clocks, binary-searches the trim code from code 16 with one bit every two clocks
+(cycle A stores minus full scale, cycle B compares plus full scale), and then makes eight tracking
+comparisons that step the code up or down by one. The latch fires at the start of the clock after cycle B,
+and its decision reaches the trim in that clock's sample phase, so the next cycle A already runs on the new
+code. The rounded mean of the tracked codes is latched, and done rises 35 clocks after reset release.
 
 ## Operating conditions
 
