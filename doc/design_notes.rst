@@ -226,8 +226,73 @@ CPU time against the CI budget
    in the next lower one (0.027 against 0.035 mV in sample 7), and a run took 45 CPU seconds against 123.
 
    With these rows and this circuit CI took 390 CPU minutes in the clean-clone run of b432bd2, which would
-   be about 195 minutes on two cores. Fewer extracted fingers (wider ones) would save at most about a
-   tenth, and was not tried.
+   be about 195 minutes on two cores. Wider fingers in the amplifiers are the next entry.
+
+Extracted fingers of the amplifiers
+   Magic extracts every finger as its own transistor, so the two amplifiers gave 352 of the stage's 945
+   transistors (187 in ``ota_main`` and 165 in ``ota_aux``). To see what wider fingers could save at most, we
+   ran a copy of the stage deck cut to 20 clocks (``tran 1n 2.01u``) at tt directly in ngspice on one
+   thread, once as extracted and once with every group of parallel fingers merged into one device (same
+   model, L and terminals, with W, areas and perimeters summed). Merging left 95 devices and took the run
+   from 286 to 196 CPU seconds (8,710 and 8,703 accepted time points, extracted layout of 8043edd).
+
+   The fingers are now as wide as the matching and the replicas allow, which leaves 135 transistors in
+   ``ota_main`` and 108 in ``ota_aux``:
+
+   ============  ==================================  ===================  ===================
+   Cell          Devices                             Fingers before       Fingers after
+   ============  ==================================  ===================  ===================
+   ota_main      xmt                                 16 of 10 um          8 of 20 um
+   ota_main      xm3, xm4, xm13, xm14                6 of 7 um            2 of 21 um
+   ota_main      xm1, xm2 (4 units each), dummies    2 of 2 um a unit     1 of 4 um a unit
+   ota_main      xm11, xm12, xnc2                    4 of 4 um            2 of 8 um
+   ota_main      xpb, xpb1, xpb2                     4 of 8 um            2 of 16 um
+   ota_main      xmb, xmb1, xmb2, xmbt               2 of 2 or 4 um       1 of 4 or 8 um
+   ota_aux       xm3 to xm8                          10                   5, twice as wide
+   ota_aux       xm9, xm10                           20 of 6 or 2 um      10 of 12 or 4 um
+   ota_aux       xr3, xr5, xr7, xr9, xr10            2                    1, as wide as above
+   ota_aux       xb3, xb4                            2                    1
+   ============  ==================================  ===================  ===================
+
+   Some things can't get wider. The second stage of ``ota_main`` is ten copies of its one-finger replica
+   device, and the input pair of ``ota_aux`` has two common-centroid units a side whose finger width is set
+   by its two-finger 1/5 replica. Both stay as they were, like the switches and every common-centroid
+   order and dummy. With five fingers, every device of the auxiliary cascode stack puts one stripe of
+   its upper terminal at the edge, so the auxiliary outputs gain a little junction capacitance. The
+   taller auxiliary rows also brought a met3 trunk to 0.78 um from the bottom plate of ``xcrf``, so
+   trunks now keep 1.3 um from a MIM's bottom plate. In ``ota_main`` the gate of the narrower xmt landed
+   at -1e-15 um instead of on the axis, so its lane looked one-sided and the router sent the trunks of
+   four pairs (fp/fn among them) to the cell's outer edges. Drops now snap to the grid.
+
+   Several fingers crossed a width bin of the kit's models (the input pair, xm11, xm12 and the bias units
+   of ``ota_main``, xm3, xm4, xm9, xm10, their replicas and xb4 of ``ota_aux``), so currents moved a little. A mirror unit now
+   shares its bin with the devices it mirrors more often than before (xmb with the 4 um fingers of xm7,
+   xmbt with xmt, xb4 with xb3). The loop bench of the residue stage on the extracted cells
+   (``signoff sim ... loops``, before on 8043edd, after on this layout) gave:
+
+   ===================  ==============  ==============  ==============  ==============
+   Figure               tt, before      tt, after       ss_hot, before  ss_hot, after
+   ===================  ==============  ==============  ==============  ==============
+   pm_main (deg)        84.4            83.3            85.0            83.7
+   pm_aux (deg)         93.1            92.8            100.2           99.8
+   pm_cm_main (deg)     114.2           117.9           112.7           117.1
+   pm_cm_aux (deg)      68.0            68.7            71.2            71.7
+   pm_servo_main (deg)  56.9            57.4            55.0            55.4
+   main UGF (MHz)       71.1            70.0            53.7            52.7
+   aux UGF (MHz)        115.6           112.8           104.2           101.7
+   main gain (dB)       68.6            68.8            66.0            66.1
+   aux gain (dB)        59.4            58.1            56.1            55.7
+   ===================  ==============  ==============  ==============  ==============
+
+   The cell configurations passed DRC, LVS and extraction, with pm_main_cell from 78.7 to 93.0 degrees and
+   pm_aux_cell from 89.1 to 105.0 degrees over the four corners.
+
+   The same 20-clock deck at tt, run directly in ngspice with the new cells, took 268 and 265 CPU seconds
+   in two runs, each started together with a run of the previous cells, which took 327 and 298 s on the
+   shared machine. That is 11 to 18 % less (15 % over both pairs), about half of what merging every
+   finger saved, with 8,707 accepted time points against 8,710. The trim search went through the same
+   codes, and after the first clocks of start-up the residues stayed within 11 uV of the previous cells.
+   Only tt was run for the whole stage.
 
 Calibration half a step low under comparator noise
    The tracking comparisons run half a step above their codes, and the logic latched the rounded mean of the

@@ -5,20 +5,20 @@ xm1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=10 ad=17.4 as=17.
 xm2 xp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 nf=10 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm/Id near 16 at 200 uA
 
 * NMOS cascodes
-xm3 outn vbnc xn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt keeps vbnc well below vdd, 4 um fingers
-xm4 outp vbnc xp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as xm3
+xm3 outn vbnc xn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt keeps vbnc well below vdd, 8 um fingers
+xm4 outp vbnc xp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as xm3
 
 * PMOS cascodes
-xm5 outn vbpc yn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ wide for 0.2 V saturation at 1.62 V, 10 um fingers
-xm6 outp vbpc yp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=10 ad=29 as=29 pd=200.58 ps=200.58 $ same as xm5
+xm5 outn vbpc yn vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=5 ad=29 as=29 pd=200.58 ps=200.58 $ wide for 0.2 V saturation at 1.62 V, 20 um fingers
+xm6 outp vbpc yp vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=0.7 nf=5 ad=29 as=29 pd=200.58 ps=200.58 $ same as xm5
 
 * PMOS loads
-xm7 yn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ long for output resistance, 16 um fingers
-xm8 yp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=10 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ same as xm7
+xm7 yn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ long for output resistance, 32 um fingers
+xm8 yp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ same as xm7
 
 * tail
-xm9 tail ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ fixed 300 uA, 30 units, 6 um fingers
-xm10 tail cmctl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ CMFB share, 100 uA, 2 um fingers
+xm9 tail ib vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=10 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ fixed 300 uA, 30 units, 12 um fingers
+xm10 tail cmctl vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ CMFB share, 100 uA, 4 um fingers
 
 * bias from ib
 xb1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit at the tail's density
@@ -38,12 +38,12 @@ xb10 pb vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.7 ad=0.232 as=0.232 p
 * instead of 0.9 V, which the cascodes absorb. It matches the amplifier within 3 mV at every corner.
 * xr10's gate has its own pin, cmref_gate. The stage joins it to cmref, and the replica bench opens the
 * replica loop there with its probe.
-xr7 yr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ xm7 at 1/5, about 44 uA
-xr5 cmref vbpc yr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ xm5 at 1/5
-xr3 cmref vbnc xr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ xm3 at 1/5
+xr7 yr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ xm7 at 1/5, one finger, about 44 uA
+xr5 cmref vbpc yr vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ xm5 at 1/5, one finger
+xr3 cmref vbnc xr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ xm3 at 1/5, one finger
 xr1 xr vcm tr vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ xm1 at 1/5
-xr9 tr ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of xm9 at 1/5
-xr10 tr cmref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xm10 at 1/5
+xr9 tr ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half of xm9 at 1/5, one finger
+xr10 tr cmref_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xm10 at 1/5, one finger
 xcrf cmref vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, holds the loop back in p1 when the refresh caps are off
 
 * CM sense

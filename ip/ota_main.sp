@@ -1,31 +1,31 @@
 .subckt ota_main inp inn outp outn vcm ib p1 p1b p2 p2b cmbias cmbias_gate vdd vss
 
 * bias
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, low overdrive
-xmb1 vpb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA for the pmos mirror
-xmb2 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA for the load cascode bias
-xpb vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low overdrive, long for mirror accuracy
-xpb1 vcn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 uA into the cascode stack
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA unit, low overdrive, one finger as wide as those of xm7
+xmb1 vpb ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA for the pmos mirror, one finger
+xmb2 vcp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA for the load cascode bias, one finger
+xpb vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low overdrive, long for mirror accuracy, 16 um fingers
+xpb1 vcn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 uA into the cascode stack, 16 um fingers
 xpc vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high overdrive, about 0.3 V across each load
 xnc1 vcn vcn vx vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ twice the cascode density
-xnc2 vx vx vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sets the input-pair drains near 0.5 V
-xpb2 vbt vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 uA into the tail unit
-xmbt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit, long for tail output resistance
-xmt tail vbt vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ 20 units, 0.2 mA
+xnc2 vx vx vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sets the input-pair drains near 0.5 V, 8 um fingers
+xpb2 vbt vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 10 uA into the tail unit, 16 um fingers
+xmbt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit, long for tail output resistance, one finger
+xmt tail vbt vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.6 ps=320.6 $ 20 units, 0.2 mA, 20 um fingers
 
 * input pair with cascodes
-xm1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short and narrow for feedback factor
-xm2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short and narrow for feedback factor
-xm11 fp vcn dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, lifts first-stage gain
-xm12 fn vcn dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, lifts first-stage gain
+xm1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short and narrow for feedback factor, four 4 um fingers in common centroid
+xm2 dn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ short and narrow for feedback factor, four 4 um fingers in common centroid
+xm11 fp vcn dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, lifts first-stage gain, 8 um fingers
+xm12 fn vcn dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, lifts first-stage gain, 8 um fingers
 
 * cascoded first-stage loads
 * The load gates sit at the midpoint of two resistors, so the loads are current sources for the
 * differential signal and diodes for the common mode, which fixes the first-stage common mode.
-xm3 lp cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ same l as second stage
-xm4 ln cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ same l as second stage
-xm13 fp vcp lp vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ cascode, lifts first-stage gain
-xm14 fn vcp ln vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ cascode, lifts first-stage gain
+xm3 lp cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ same l as second stage, 21 um fingers
+xm4 ln cmf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ same l as second stage, 21 um fingers
+xm13 fp vcp lp vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ cascode, lifts first-stage gain, 21 um fingers
+xm14 fn vcp ln vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ cascode, lifts first-stage gain, 21 um fingers
 xr1 fp cmf vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kohm, first-stage gain
 xr2 fn cmf vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kohm, first-stage gain
 * The resistors alone put a pole near 3 MHz in the first-stage common-mode loop and ring the CMFB.

@@ -12,6 +12,8 @@ MARGIN = 0.6
 TRUNK = 0.4
 TRUNK_PITCH = 0.8
 CAP_GAP = 1.5
+# met3 of another net keeps 1.2 um from a MIM's bottom plate (capm.2b) and 1.34 um from its capm
+PLATE_GAP = 1.3
 
 
 def halves(rows):
@@ -105,6 +107,8 @@ class Router:
 
     def drop(self, index, net, x, y_from, width):
         """met1 from a device terminal to its track, with a via1 on the track."""
+        # Snap to the grid, so that a gate centred on the axis counts as on it and its lane as crossing it.
+        x = round(x, 3)
         y_track = self.tracks[(index, net)]
         if self.paths:
             dv.wire(self.layout, self.top, dv.MET1, [(x, y_track), (x, y_from)], width)
@@ -258,8 +262,8 @@ class Router:
 
         def free(x, y0, y1):
             apart = all(abs(x - other) >= TRUNK + 0.3 or y1 + 0.3 <= a or y0 - 0.3 >= b for other, a, b in self.met3)
-            return apart and all(x + TRUNK / 2 + 0.3 <= plate.left or x - TRUNK / 2 - 0.3 >= plate.right
-                                 or y1 + 0.3 <= plate.bottom or y0 - 0.3 >= plate.top for plate in self.plates)
+            return apart and all(x + TRUNK / 2 + PLATE_GAP <= plate.left or x - TRUNK / 2 - PLATE_GAP >= plate.right
+                                 or y1 + PLATE_GAP <= plate.bottom or y0 - PLATE_GAP >= plate.top for plate in self.plates)
 
         def clear(x, y0, y1):
             """No unit beside a core and no one-sided lane of a single net under a pair trunk at x."""
