@@ -200,8 +200,9 @@ Looser transient tolerance with the co-simulation
    its residues stayed within 9.2 uV of a reltol = 1e-4 run of the default, so the stage uses it.
 
 Longer runs with the extracted cells
-   The extracted amplifiers carry every finger as its own device (238 in ``ota_main`` and 170 in
-   ``ota_aux``, against about 60 and 45 lines of schematic) and about 700 coupling capacitors. A stage run
+   The extracted amplifiers carry every finger as its own device (187 transistors in ``ota_main`` and 165
+   in ``ota_aux`` in the layout of 52c3039, against about 60 and 45 lines of schematic) and about 700
+   coupling capacitors. A stage run
    at tt took the same number of time points as on the schematic but about 1.35 times the CPU time, and
    the AC loop bench went from 16 s to 2.5 minutes, so its sweeps now take 10 points a decade from 10 kHz
    to 5 GHz, which moved no margin by more than 0.3 degrees.
