@@ -6,9 +6,10 @@ psrr: 20 mV of 1 MHz ripple on vdd and vdd_logic, tone of the sampled residue
 .include $ROOT/benches/stage_fixture.inc
 
 * ripple from ripple_onset on, once the common-mode loops have settled (10 clocks at ss_cold)
-* The onset must stay on the 100 ns clock grid, so that run_stop falls just after the last fitted residue.
+* The onset must stay on the 100 ns clock grid, so that run_stop falls just after the last fitted residue,
+* one ripple period after the first residue that follows the onset.
 .param ripple_onset=1.2u
-.param run_stop={ripple_onset + 2.93u}
+.param run_stop={ripple_onset + 1.03u}
 .csparam ripple_onset={ripple_onset}
 .csparam run_stop={run_stop}
 * One behavioural source each: a ramp source in series with a sine source slowed the run several times.
@@ -32,7 +33,7 @@ set wr_vecnames
 option numdgt=9
 tran 1n $&run_stop
 wrdata psrr.txt v(clk) v(xdut.p2e) v(xdut.p2) v(resmp) v(resmn) v(resap) v(resan) v(xdut.outmp) v(xdut.outmn) v(xdut.outap) v(xdut.outan) v(refp) v(refn) v(dhi) v(dlo) v(inp_s) v(inn_s)
-* onset for the post, which fits the two ripple periods after the first
+* onset for the post, which fits one ripple period from the second residue after it
 echo "ripple_onset $&ripple_onset" > psrr_onset.txt
 * CPU time of the analyses, for the README
 rusage time

@@ -13,11 +13,13 @@ import stage_post  # noqa: E402
 RIPPLE = 0.020
 TONE = 1e6
 PERIOD = 1 / TONE
-# The first ripple period is left out: its first residue was amplified before the ripple began.
-SKIPPED_PERIODS = 1
-FITTED_PERIODS = 2
-# Two periods at 10 MS/s
-MIN_SAMPLES = 20
+CLOCK = 100e-9
+# The first residue after the onset is left out because it was amplified before the ripple began.
+SKIPPED_CLOCKS = 1
+# Over exactly one period the tone is orthogonal to the offset, and the drift term takes up what is left
+# of the common-mode settling.
+FITTED_PERIODS = 1
+MIN_SAMPLES = round(FITTED_PERIODS * PERIOD / CLOCK)
 # Written by benches/psrr.sp, which sets the onset
 ONSET_FILE = "psrr_onset.txt"
 ONSET_NAME = "ripple_onset"
@@ -43,7 +45,8 @@ def read_onset(path):
 
 
 def fit_window(onset):
-    return onset + SKIPPED_PERIODS * PERIOD, onset + (SKIPPED_PERIODS + FITTED_PERIODS) * PERIOD
+    start = onset + SKIPPED_CLOCKS * CLOCK
+    return start, start + FITTED_PERIODS * PERIOD
 
 
 def tone_fit(times, values, onset):
@@ -52,7 +55,7 @@ def tone_fit(times, values, onset):
     """
     if len(times) < MIN_SAMPLES:
         raise stage_post.MeasurementError(f"only {len(times)} samples for the tone fit, {MIN_SAMPLES} needed "
-                                          f"(the run must reach {FITTED_PERIODS} ripple periods past the first)")
+                                          "(the run must reach one ripple period past the first residue)")
     times = np.asarray(times)
     phase = 2 * math.pi * TONE * (times - onset)
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase), times - times.mean()])

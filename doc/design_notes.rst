@@ -229,6 +229,87 @@ CPU time against the CI budget
    be about 195 minutes on two cores. Fewer extracted fingers (wider ones) would save at most about a
    tenth, and was not tried.
 
+Shorter PSRR run
+   The PSRR fit took two ripple periods after dropping the first, so each run went on to 4.13 us. It now
+   drops only the first residue after the onset, which was amplified before the ripple began, and fits the
+   ten residues of exactly one period from there. Over one period the tone is orthogonal to the offset, and
+   the drift term takes up what is left of the start-up. The onset stays at 1.2 us, and the run ends at
+   2.23 us. A run at tt took 218 to 284 CPU seconds against 518 to 549 (samples 1 to 9, the clean-clone run
+   of 52c3039 against ``signoff sim`` runs of the new deck, schematic with the extracted amplifiers), so
+   the 16 samples of the row should take about 71 CPU minutes against 144.
+
+   ==========  ================  ================
+   Run         Old deck (dB)     New deck (dB)
+   ==========  ================  ================
+   nominal     75.18             75.39
+   sample 1    75.64             77.80
+   sample 2    76.07             78.19
+   sample 3    75.14             75.43
+   sample 4    74.69             72.86
+   sample 5    77.34             76.54
+   sample 6    73.06             73.14
+   sample 7    75.55             75.21
+   sample 8    74.74             75.46
+   sample 9    71.33             71.60
+   ==========  ================  ================
+
+   The old deck's nominal figure comes from a dev run, a copy of the signoff netlist run in ngspice with
+   ``ngbehavior=hsa``. Over their common span the dev runs here repeat the signoff waveforms exactly. The
+   new deck repeats the first 2.23 us of the old one exactly too, so the clean-clone waveforms of all 16
+   samples give the new figures. The worst is still sample 9, at 71.6 dB against 71.3, and the best
+   78.2 dB (sample 2) against 78.8 (sample 11).
+
+   To find the right figure we ran sample 9 with the ripple on to 7.1 us (dev run, same deck otherwise).
+   Fitted over three periods from 3.2 us it gives 71.5 dB, between the old figure and the new one. In
+   steady state the residues repeat every ripple period to within 0.1 uV, except single conversions that
+   land about 4 uV off. Such a conversion weighs more in one period than in two, so one-period windows of
+   the long run scatter with a standard deviation of 0.64 dB around 71.5 dB, and two-period windows with
+   0.14 dB. That is the price of the shorter run, and it is small against the row's 25 dB of margin.
+
+   The onset can't move much earlier. In a dev run of sample 9 with the ripple from 0.8 us, the residue
+   still moved by 91 uV in the last clock before the onset (3.3 uV before 1.2 us), and the one-period fit
+   gave 69.7 dB against 71.8 dB in the same run's later periods. The same drift probably moved the
+   earlier fit, which started at the onset, from 70.9 to 68.0 dB when the onset came 0.3 us earlier.
+
+Settling run in one analysis
+   The settling bench ran the stage for 330 ns to measure the phase delays at the corner, reset, and ran
+   the whole stage again from power-up with the clock's low time set for a 45 ns amplify phase. It now runs
+   one transient. The clock starts with 90 ns periods (40 ns low), the delays are measured at the clocks
+   at 330 and 370 ns, the analysis stops at 390 ns, ``alter`` gives every pulse source its new timing, and
+   ``resume`` goes on to the 21st normal period and the four long ones. A run took 317 to 339 CPU seconds
+   against 392 to 414 (clean-clone run of 52c3039 against ``signoff sim`` runs, schematic with the
+   extracted amplifiers), 21.6 CPU minutes for the four corners against 27.0.
+
+   A pulse source asks for its next edge as a breakpoint only when it reaches the breakpoint it asked for
+   before. In a first version the clock started with 100 ns periods, so after the alter the input edges and
+   the first long clock came before the breakpoints still pending from the old timing, and the analysis
+   stepped over them (a small deck with the same sources had no time point within 0.5 ns of the new input
+   edges). In that run the last normal residue at ff_hot moved by 10 uV (0.0014 % against 0.00017 %). With
+   a starting low time below every measured one, each new edge comes after the pending breakpoint, and the
+   deck stops with an error if the measured low time is shorter than the starting one. Measuring the delays
+   at 240 and 280 ns, 40 ns after the supply ramp, left the amplify phase 10 ps long at ss_cold, where the
+   bias was still settling, so the measurement moved two clocks later.
+
+   ==========  ================  ================  ==================
+   Corner      Old deck (%)      New deck (%)      Amplify phase (ns)
+   ==========  ================  ================  ==================
+   tt          0.00010681        0.00050533        45.002
+   ss_cold     0.00013966        0.00017769        45.004
+   ss_hot      0.0015685         0.0015898         45.000
+   ff_hot      0.00016976        0.00050681        45.001
+   ==========  ================  ================  ==================
+
+   At ss_hot the figure comes from the settling itself (about 15 ppm). At the other corners the fast
+   residues settle to within about 1 ppm, and single conversions land about 4.7 uV (6 ppm) further from
+   zero than their neighbours, as in the PSRR run. Which conversions do so changes from run to run, in the
+   old deck as well, and at tt and ff_hot such conversions are among the six that the post compares in the
+   new runs. We have not found which part of the stage does it.
+
+   The long reference periods stay at four. The first long residue of each sign still differs from the
+   second by up to 9.6 uV (ff_hot), so the post needs the last two. On the clean-clone waveforms the live
+   residue on CA was within 0.05 uV of its final value 200 ns into the long amplify phase at every corner,
+   so a 200 ns long phase would serve as the reference as well. That was not tried.
+
 Calibration half a step low under comparator noise
    The tracking comparisons run half a step above their codes, and the logic latched the rounded mean of the
    codes. Without noise the walk alternates between the two codes either side of the threshold and the mean

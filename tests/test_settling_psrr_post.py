@@ -86,18 +86,18 @@ def test_settling_missing_or_garbled_waveform_fails(tmp_path, monkeypatch, text)
 ONSET = 1.2e-6
 
 
-def ripple_residue(time, tone=1e-3, phase=0.3, drift=0.0, transient=0.0):
+def ripple_residue(time, tone=1e-3, phase=0.3, drift=0.0, first=0.0):
     """Residue of a stage whose ripple starts at ONSET: an offset, a tone, a drift in volts per
-    microsecond and a transient that decays within the first ripple period."""
+    microsecond, and an error in the first residue after the onset, which was amplified before it."""
     value = -0.2 + drift * (time - ONSET) / 1e-6
     if time > ONSET:
         value += tone * math.sin(2 * math.pi * 1e6 * (time - ONSET) + phase)
-        if time < ONSET + 1e-6:
-            value += transient * math.exp(-(time - ONSET) / 100e-9)
+        if time < ONSET + 100e-9:
+            value += first
     return value
 
 
-def ripple_samples(count=30, **residue):
+def ripple_samples(count=11, **residue):
     """Residues frozen 13 ns after each clock edge, from three clocks before the onset to count after it."""
     times = [ONSET + 13e-9 + k * 1e-7 for k in range(-3, count)]
     return [{"sample": time, "residue": ripple_residue(time, **residue)} for time in times]
@@ -112,7 +112,7 @@ def test_psrr_of_known_tone():
 
 def test_psrr_tone_phase_follows_the_supply():
     # the residue follows the ripple 0.3 rad ahead: sine part 1 mV cos 0.3, cosine part 1 mV sin 0.3
-    window = [c for c in ripple_samples() if c["sample"] >= ONSET + 1e-6]
+    window = [c for c in ripple_samples(count=30) if c["sample"] >= ONSET + 1e-6]
     times = [c["sample"] for c in window]
     sine, cosine = psrr_post.tone_fit(times, [c["residue"] for c in window], ONSET)
     assert sine == pytest.approx(1e-3 * math.cos(0.3), abs=1e-7)
@@ -122,20 +122,27 @@ def test_psrr_tone_phase_follows_the_supply():
     assert cosine == pytest.approx(-1e-3 * math.sin(0.3), abs=1e-7)
 
 
-def test_psrr_first_period_and_drift_rejected():
-    # 10 mV of transient in the first ripple period and 2 mV/us of drift still read as the tone alone
-    samples = ripple_samples(drift=2e-3, transient=10e-3)
+def test_psrr_first_residue_and_drift_rejected():
+    # 10 mV off in the first residue and 2 mV/us of drift still read as the tone alone
+    samples = ripple_samples(drift=2e-3, first=10e-3)
     assert psrr_post.psrr_db(samples, ONSET) == pytest.approx(32.04, abs=0.01)
-    # the same transient spoils a fit that starts at the onset
-    first = [c for c in samples if ONSET <= c["sample"] < ONSET + 2e-6]
+    # the same error spoils a fit of one period that starts at the onset
+    first = [c for c in samples if ONSET <= c["sample"] < ONSET + 1e-6]
     sine, cosine = psrr_post.tone_fit([c["sample"] for c in first], [c["residue"] for c in first], ONSET)
     assert abs(20 * math.log10(math.hypot(sine, cosine) / 1e-3)) > 1
+
+
+def test_psrr_fits_exactly_one_period():
+    # the residue one period past the window is never fitted
+    late = ripple_samples(count=12)
+    late[-1]["residue"] += 10e-3
+    assert psrr_post.psrr_db(late, ONSET) == pytest.approx(32.04, abs=0.01)
 
 
 def test_psrr_too_few_samples_fails():
     # a run that stops one clock short of the fit window's end
     with pytest.raises(psrr_post.stage_post.MeasurementError):
-        psrr_post.psrr_db(ripple_samples(count=29), ONSET)
+        psrr_post.psrr_db(ripple_samples(count=10), ONSET)
     with pytest.raises(psrr_post.stage_post.MeasurementError):
         psrr_post.psrr_db([], ONSET)
 
@@ -165,14 +172,14 @@ PSRR_COLUMNS = ["time", "v(clk)", "v(xdut.p2e)", "v(xdut.p2)", "v(resmp)", "v(re
 def write_psrr_run(folder, onset_text="ripple_onset 1.2E-06\n"):
     """Waveforms as benches/psrr.sp writes them, on a 1 ns grid to its stop time: the clock rises at
     10 ns + k 100 ns, p2e and p2 fall 1.5 ns and 4.5 ns later, so each residue is read 3 ns after the edge."""
-    time_ns = np.arange(0, 4131)
+    time_ns = np.arange(0, 2231)
     phase = (time_ns - 10) % 100
     columns = {name: np.zeros(time_ns.size) for name in PSRR_COLUMNS}
     columns["time"] = time_ns * 1e-9
     columns["v(clk)"] = np.where((time_ns >= 10) & (phase < 50), 1.8, 0.0)
     columns["v(xdut.p2e)"] = np.where((phase >= 50) | (phase < 2), 1.8, 0.0)
     columns["v(xdut.p2)"] = np.where((phase >= 50) | (phase < 5), 1.8, 0.0)
-    columns["v(resap)"] = np.array([ripple_residue(t, drift=2e-3, transient=10e-3) for t in columns["time"]])
+    columns["v(resap)"] = np.array([ripple_residue(t, drift=2e-3, first=10e-3) for t in columns["time"]])
     rows = np.column_stack([columns[name] for name in PSRR_COLUMNS])
     np.savetxt(folder / "psrr.txt", rows, header=" ".join(PSRR_COLUMNS), comments="")
     if onset_text is not None:
