@@ -24,12 +24,83 @@ Clock generator
 ---------------
 
 Slow phase edges at ss_cold
-   With two-stage drivers the 3 pF of switch gates on p1 and p2 gave 4.8 ns edges at ss_cold. The drivers now
-   have four (true) and three (complement) stages ending in 32/64 um inverters, which gives 1.2 ns at ss_cold.
+   With two-stage drivers the 3 pF of switch gates on p1 and p2 gave 4.8 ns edges at ss_cold. The drivers were
+   given four (true) and three (complement) stages ending in 32/64 um inverters, which gave 1.2 ns at ss_cold.
+   The entry on sequential edges below replaced them.
 
 p2e to p2 delay
    A four-inverter delay of 1 ns at tt grew to 3.5 ns at ss_cold and ate into the amplify phase. Two long-channel
-   inverters set it now (1.1 ns at tt, 1.6 ns at ss_cold).
+   inverters then set it (1.1 ns at tt, 1.6 ns at ss_cold), until the poly RC below took their place.
+
+Sequential edges that set the time step
+   A 20-clock cut of the stage deck at tt took 435 accepted and 150 rejected time points a clock with the clock
+   generator, against 320 and 65 with ideal phases. Each clock edge ran through up to 16 stages in series before
+   the last phase had switched (input buffer, NOR, two long-channel inverters, NOR and inverter, two more
+   long-channel inverters for the non-overlap delay, the other phase's NOR pair and its four-stage driver), and
+   each stage forced its own run of short steps. The phase bench also showed that the circuit missed two of its
+   own requirements: the gaps were 0.92 ns at tt and 0.73 ns at ff_hot, and p1e and p2e rose 0.17 to 0.32 ns
+   before p1 and p2.
+
+   Each late phase now comes from one AOI gate and one 32/64 um inverter, with p1 = (clk and p2b_late) or
+   p1e_late. The two delayed signals are p2b and p1e through a poly RC (about 20 kohm with 50 to 65 fF), so a
+   phase rises only after the other one has actually fallen. The complement is the AOI output through a 16/32 um
+   inverter and a second 32/64 um inverter. p1e is clk and p1 (a NAND and a 12/24 um inverter), so it falls with
+   the clock and rises after p1. A clock edge now passes at most 12 stages, two of them RC delays, and the
+   circuit has 56 transistors (four of them capacitors) and four resistors against 88 transistors. In dev runs
+   with lumped loads a single long-channel inverter in place of the RC gave a gap of 1.25 ns at ff_hot and
+   2.65 ns at ss_cold, outside the 1 to 2 ns window, while the RC keeps it between 1.14 and 1.62 ns.
+
+   The first cut fed p2eb's NOR with the clock itself, so p2eb rose 40 ps before p2e fell and the adder switch
+   turned off on its p side first. The stage at tt then calibrated to the same code 16, but with adder_k 0.0299
+   against 0.0340 and a gain error of +0.0157 % against -0.0032 %. p2eb now takes the clock one inverter later and
+   rises 25 ps after p2e falls, as in the old circuit.
+
+   The phases below come from ``benches/clock_phases.sp`` (``signoff sim signoff/residue.toml clock_phases
+   --corner X --samples 0``), which runs the whole stage with the amplifiers as extracted and the clock generator
+   from the schematic. Each cell gives old / new, where old is the circuit of commit 8043edd. Times are in ns
+   at half the supply, and edges are 10 to 90 %. The lag is the smaller of p1e's rise after p1's and p2e's
+   after p2's, and the skew is the worst complement crossing against its true phase.
+
+   ====================  ===============  ===============  ===============  ===============
+   Figure                tt               ss_cold          ss_hot           ff_hot
+   ====================  ===============  ===============  ===============  ===============
+   gap p1 to p2          0.92 / 1.27      1.35 / 1.56      1.37 / 1.62      0.73 / 1.14
+   gap p2 to p1          0.93 / 1.25      1.35 / 1.52      1.36 / 1.61      0.74 / 1.14
+   p1e before p1         1.08 / 1.16      1.55 / 1.59      1.53 / 1.40      0.89 / 0.92
+   p2e before p2         1.11 / 1.16      1.57 / 1.60      1.58 / 1.40      0.91 / 0.93
+   lag of p1e, p2e       -0.23 / 0.11     -0.32 / 0.15     -0.32 / 0.17     -0.18 / 0.10
+   amplify window        47.97 / 47.57    47.06 / 46.86    47.07 / 47.00    48.36 / 47.94
+   edge p1, p2           0.08 / 0.18      0.10 / 0.21      0.08 / 0.21      0.06 / 0.17
+   edge p1b, p2b         0.07 / 0.08      0.10 / 0.11      0.11 / 0.12      0.08 / 0.09
+   edge early phases     0.08 / 0.09      0.09 / 0.09      0.12 / 0.10      0.07 / 0.08
+   skew, late phases     0.05 / 0.05      0.06 / 0.09      0.04 / 0.10      0.03 / 0.06
+   skew, early phases    0.03 / 0.04      0.06 / 0.03      0.05 / 0.07      0.03 / 0.04
+   ====================  ===============  ===============  ===============  ===============
+
+   The stage loads p1, p1b, p2 and p2b with about 0.3 pF and the early phases with 0.02 to 0.09 pF (the
+   charge that each driver delivers in one edge at tt), a tenth of the plan's 3 pF and 1 pF, which is why every
+   edge is so much faster than 1.2 ns. The drivers are still sized for the plan's loads. With 3 pF and 0.8 pF
+   lumped on the outputs at ss_cold (dev runs in plain ngspice), p1 switches in 0.83 ns against 0.81 ns before
+   and p1e in 0.59 ns against 0.58 ns. With those loads the gap grows to 2.1 ns, because the delays start
+   from the slower outputs.
+
+   The saving was measured on the stage deck cut to 20 clocks (``tran 1n 2.01u``) at tt, run in ngspice with
+   the sign-off start-up file, one thread, old and new side by side on the same machine (dev runs on the
+   schematic clock generator and the extracted amplifiers):
+
+   ======================  =======  =======  ======
+   Figure                  Old      New      Change
+   ======================  =======  =======  ======
+   CPU time (user)         320 s    273 s    -15 %
+   accepted time points    8,710    7,756    -11 %
+   rejected time points    3,021    2,558    -15 %
+   Newton iterations       43,955   37,976   -14 %
+   ======================  =======  =======  ======
+
+   Ideal phases took 44 % less CPU time in the same cut, so about two thirds of the generator's cost remains.
+   The whole stage then took 939 CPU seconds at tt and 962 at ss_cold, calibrated to code 16 at both, with a
+   gain error of +0.0048 % at tt and -0.0094 % at ss_cold (-0.0032 % and -0.0093 % in the clean-clone run of
+   52c3039).
 
 Benches
 -------
