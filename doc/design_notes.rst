@@ -459,6 +459,64 @@ Settling run in one analysis
    residue on CA was within 0.05 uV of its final value 200 ns into the long amplify phase at every corner,
    so a 200 ns long phase would serve as the reference as well. That was not tried.
 
+Cutting what is simulated
+   Since the numerical settings could not give more, the cost now comes out of what the benches simulate.
+   Each lever was measured on its own at tt with ``/usr/bin/time`` or the decks' ``rusage``, against the
+   circuit and benches before it (dev runs on the schematic with the extracted amplifiers, on a shared
+   machine, so single CPU times scatter by about a tenth):
+
+   ===================================  ==============================================  =========================================
+   Lever                                Saving (dev runs at tt)                          What it did to the figures
+   ===================================  ==============================================  =========================================
+   a. comparison in two clocks          stage 1,019 to 884 s (-13 %), 54.5 clocks       cal_clocks 47 to 35; stage at tt code 16,
+                                        instead of 64.5; comparator bench 186 to        -0.0032 to -0.0030 %; comparator at tt
+                                        127 s (-31 %), 2.46 us instead of 3.26          +0.037 to +0.050 mV (bracket 62 uV)
+   b. one power-up bench                the 12 common_mode runs, 27.1 CPU minutes in    common modes and memory read in the stage
+                                        the run of 52c3039                              run (Common modes read in the stage)
+   c. faults on short benches           trim fault: the model bench at four corners     trim_network_step_min -0.49 % at ss_cold
+                                        (1,090 s of wall time at -j 2) to the coupling  under the fault, 0.0585 % without
+                                        network alone, 4.4 s a corner
+   d. shorter PSRR and settling runs    PSRR 422 to 270 s nominal, 16 samples about     PSRR worst 71.3 to 71.6 dB; settling at
+                                        144 to 71 minutes; settling 27.0 to 21.6        tt 0.0001 to 0.0005 % (Shorter PSRR run,
+                                        minutes over four corners                       Settling run in one analysis)
+   e. clock generator                   20-clock stage 320 to 273 s (-15 %), time       gaps 1.14 to 1.62 ns against 0.73 to
+                                        points -11 %, rejected -15 %                    1.37 (Sequential edges that set the
+                                                                                        time step)
+   f. wider extracted fingers           20-clock stage -18 % and -11 % in two pairs,    phase margins within 1.3 degrees, aux
+                                        352 to 243 transistors                          gain 1.3 dB lower (Extracted fingers of
+                                                                                        the amplifiers)
+   ===================================  ==============================================  =========================================
+
+   The fault in the Miller capacitor still reruns the loops bench, whose twelve AC analyses cover all four
+   loops. A deck with the main loop alone would save a few CPU minutes a run and was not built.
+
+   With every lever in, ``.ci/run`` on a clean clone of a8346fc took 316 CPU minutes (18,832 s user and
+   122 s system) and 46 minutes on 8 cores, against 635 and 97 for 52c3039, and the faults took 179 s of
+   wall time against 1,092. That is still about twice the 150 minutes that a 2-core machine needs. The
+   stage bench takes 139 of them in its twelve runs, about 11.6 minutes a run, the PSRR bench 58 and the
+   comparator bench 44. Ideal phases in the 20-clock cut still ran 44 % faster than the new clock
+   generator, so most of its cost is the edges themselves, and the stage's twelve runs are set by the rows.
+
+   Two figures moved more than the others in that run. The model's agreement with the transistors at tt
+   went from 0.0082 to 0.0169 pp (limit 0.02), because the transistor gain error moved by about +0.008 pp at
+   every code (+0.9671 % at code 0 against +0.9593 %), while the model stayed where it was. The new clock
+   generator and the wider fingers came in together, and we have not split the shift between them. In the
+   model records at ff_hot, 2 of the 1000 noisy calibrations ended three codes low (0.165 %), against none
+   before (``signoff/pending``).
+
+Common modes read in the stage
+   The common modes after 23 clocks and the main amplifier's memory came from their own bench, which drove
+   the signal path with ideal phases and references through 20 ohm. The stage bench runs from power-up at
+   every corner and sample anyway, so it now reads them itself and the rows point at it. In the stage the
+   auxiliary common mode at ff_hot was 11.35 mV against 9.8 mV in the old bench (dev run on the layout of
+   8043edd, two-clock logic), over the 10 mV of its project row, and -8.2 mV at tt against -7.7. On the
+   schematic of ``ota_aux`` the same reading in the old bench was -0.7 mV, so most of it came from the
+   drawn cell's parasitics. The cell with wider fingers gave 7.2 mV at ff_hot in the stage (dev run). The
+   dummy on ``cmctl`` moves it by about 6 mV a unit (schematic, old bench at ff_hot: -7.1 mV with two
+   units, +4.3 mV with none), which is the knob if it moves again. The memory is now fitted over every
+   full-scale residue from clock 23 on, with a constant beside it, because under mismatch the main
+   amplifier's own offset in the sample phase (1.9 mV in sample 4) read as memory in a single reading.
+
 Calibration half a step low under comparator noise
    The tracking comparisons run half a step above their codes, and the logic latched the rounded mean of the
    codes. Without noise the walk alternates between the two codes either side of the threshold and the mean
@@ -594,6 +652,12 @@ Calibration one code off in one mismatch sample
    Opening them in order from the input, each stage storing the step of the one before, would leave only
    the last one's charge, but each stage settles with about 7.5 ns (60 kohm on 125 fF), so that order
    needs some 20 ns a stage inside the 48 ns phase. The row stays in ``signoff/pending``.
+
+   The new clock generator and the wider fingers changed the number of devices, and with it every
+   mismatch draw. In the clean-clone run of a8346fc sample 5 latched code 16 with +0.0403 % where code 17
+   gives about -0.018 %, the same kind of miss, and sample 4 latched code 15 with +0.0335 % where code 16
+   is nearer, inside the bound. The comparator bench gave -0.16 to +0.24 mV over its 16 samples in that
+   run, about the spread before, so the cause is unchanged.
 
 Comparator search too narrow for the trim fault
    The planted trim fault halves the units of the trim's most significant bit, so at code 16 the span is

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who saw only the specification and the plan, and each
 finding below was shown with a failing case. A second set of cases (rows 12 to 15) was found later by
-reading the plan and the specification, and rows 23 to 26 came from driving each block as the finished stage
-drives it. Every fix is in the circuit, the logic or a bench, and no limit was
+reading the plan and the specification, rows 23 to 26 came from driving each block as the finished stage
+drives it, and row 27 from the CPU time of the whole sign-off. Every fix is in the circuit, the logic or a bench, and no limit was
 eased. The last column names the run that covers the case, with figures from the sign-off run that the
 README names. Where that part is not built yet, the case
 stands in ``signoff/pending``.
@@ -32,7 +32,7 @@ stands in ``signoff/pending``.
      - The main outputs are shorted in p1 (``xshm``), and so are the first-stage outputs inside ``ota_main``
        (row 12).
      - ``settling`` (full-scale steps from the opposite residue) and the alternating staircase in ``stage``.
-       ``common_mode`` prints the memory left after one sample phase.
+       ``stage`` prints the memory left after each sample phase that follows a full-scale residue.
    * - 3
      - At ss_cold a regular-threshold transmission gate is off at mid-scale (80 kohm at 0.9 V).
      - blocking
@@ -42,10 +42,13 @@ stands in ``signoff/pending``.
    * - 4
      - With two clocks per bit, cycle A of each bit ran on the old code and codes 20.5 to 24.5 all ended at 24.
      - blocking
-     - Three clocks per bit in ``cal_ctrl`` (store, compare, strobe). The decision is held by the comparator
-       latch and read at the start of the next comparison.
-     - ``stage`` at tt (47 clocks, 0.042 %), and the ``logic`` bench with every best code from 0 to 31 and
-       between codes, with the comparator's one-clock latency.
+     - The latch fires at the start of the clock after cycle B, and ``cal_ctrl`` passes its decision to the
+       trim without a register in that clock, so the p1 latches take the new code in the same sample phase
+       (a third clock per bit did this in the first cut, at 13 clocks more of calibration).
+     - ``stage`` at every corner: 35 clocks, code 16 (clean-clone run of a8346fc). The ``logic`` bench with
+       every best code from 0 to 31 and between codes checks in each run that cycles A and B of every
+       comparison ran on one code, and a patch that delays the model latch past the sample phase makes it fail
+       (``tests/test_logic.py``).
    * - 5
      - The residue's error is the product of the two loops' errors, so two 40 MHz loops leave about 0.08 %
        at 45 ns.
@@ -96,16 +99,16 @@ stands in ``signoff/pending``.
        p1.
      - blocking
      - ``ota_main`` also shorts its first-stage outputs in p1.
-     - ``common_mode`` holds it as the project row ``main_memory``, and ``settling``.
+     - ``stage`` holds it as the project row ``main_memory``, and ``settling``.
    * - 13
      - A p2e made by a fixed 45 ns delay cannot hold over corners and blinds the settling bench, because the
        long reference would be frozen at the same 45 ns.
      - major
      - p2e falls at the clock's rising edge and every control is held by the p1 latches until p2 has fallen.
-       The settling bench measures the phase delays, sets the clock's low time so that p2 rises exactly
-       45 ns before p2e falls, and then repeats with a 400 ns low time as the reference.
-     - ``settling`` (prints ``clock_low_ns`` and ``amplify_ns``). It now runs the long low time for four
-       periods after the common modes have settled, in the same run.
+       The settling bench measures the phase delays in its first clocks, sets the clock's low time so that
+       p2 rises exactly 45 ns before p2e falls, and goes on with a 400 ns low time as the reference.
+     - ``settling`` (prints ``clock_low_ns`` and ``amplify_ns``), in one transient with the long low time
+       for four periods after the common modes have settled.
    * - 14
      - Repeated comparisons at one code cannot repair a wrong search decision, and without noise the count
        saturates, so quantization is a full step.
@@ -187,8 +190,8 @@ amplifiers, unless the column says otherwise.
      - minor
      - Every bench that needs the network instantiates ``signal_path``; the PSRR fit removes a linear drift;
        the common modes are read just before p2e falls; project rows hold both common modes under mismatch.
-     - ``loops``, ``psrr``, ``common_mode`` (rows ``main_common_mode_mismatch`` and
-       ``aux_common_mode_mismatch``: 6.4 and 13.0 mV at worst against 20).
+     - ``loops``, ``psrr``, ``stage`` (rows ``main_common_mode_mismatch`` and ``aux_common_mode_mismatch``:
+       5.6 and 14.0 mV at worst against 20, clean-clone run of a8346fc).
    * - 22
      - The replica servo of ``ota_main`` and the cmref replica of ``ota_aux`` are feedback loops that no bench
        showed. The cmref loop had 50.7 degrees in p1 (schematic, tt).
@@ -205,8 +208,8 @@ amplifiers, unless the column says otherwise.
        between the preamplifier stages stay at minimum size, because widening them raised the offset under
        mismatch.
      - ``small_switches``: the short settles in 9.1 ns at ss_cold (``short_settling``, at most 25 ns).
-       ``stage`` at ss_cold latches code 16 with -0.0093 %, and the stretch row is 0.0093 % at worst over the
-       four corners (clean-clone run of 52c3039).
+       ``stage`` at ss_cold latches code 16 with -0.0095 %, and the stretch row is 0.0095 % at worst over the
+       four corners (clean-clone run of a8346fc).
    * - 24
      - The comparator bench stepped ideal main outputs while the vcm ties were still closed, so it saw only
        the static offset (0.066 mV at ss_cold where the stage's comparator was off by about 0.6 mV), and the
@@ -216,18 +219,18 @@ amplifiers, unless the column says otherwise.
        slewing from the previous cycle, and finds the span at which the decision turns. The model takes the
        comparator offset from the same deck. ``small_switches`` gives each small switch class (auto-zero
        short, comparator select, trim select, adder switch) a settling row at its own node's capacitance.
-     - ``calcomp``: ``cal_offset`` 0.204 mV at worst over 16 mismatch samples at tt (sample 14), and
-       ``cal_offset_corners`` 0.112 mV at worst over the four corners (ff_hot), clean-clone run of 52c3039.
+     - ``calcomp``: ``cal_offset`` 0.270 mV at worst over 16 mismatch samples at tt (sample 2), and
+       ``cal_offset_corners`` 0.109 mV at worst over the four corners (ff_hot), clean-clone run of a8346fc.
        The four small-switch rows are 9.5 ns at worst (adder switch, ss_cold).
    * - 25
      - The PSRR fit started at the ripple onset, so its first residue was amplified before the ripple began
        and the drift term traded with the tone over the single period (76.2 dB at tt).
      - minor
-     - The fit drops the first ripple period and fits the next two, from a ripple onset of 1.2 us, once the
-       common-mode loops have settled at every corner. Moving the onset 0.3 us later moved the figure by
-       0.21 dB and 0.3 us earlier by 0.67 dB (74.31, 74.52 and 74.98 dB at tt, dev runs). That spread is the
-       scatter of single residues with the time steps around the p2e edge, about 6 uV against a 7.7 uV tone.
-     - ``psrr``: 71.3 dB at worst over 16 mismatch samples (tt sample 9), clean-clone run of 52c3039.
+     - The fit drops the first residue after a ripple onset of 1.2 us, once the common-mode loops have
+       settled at every corner, and fits one ripple period with a drift term. A three-period fit of a long
+       run of the worst sample gave 71.5 dB against 71.6 from one period (dev runs). Single residues scatter
+       by about 4 uV against a 7.7 uV tone, so one-period windows scatter by 0.64 dB.
+     - ``psrr``: 66.6 dB at worst over 16 mismatch samples (tt sample 14), clean-clone run of a8346fc.
    * - 26
      - The stage's requirement on its reference and vcm sources was stated nowhere, and the benches drove them
        through 20 ohm. With refp, refn and vcm each through 50 ohm (200 pF kept), calibration latched code 15
@@ -237,7 +240,39 @@ amplifiers, unless the column says otherwise.
      - The datasheet requires at most 35 ohm with at least 200 pF on each pin. Calibration still latched the
        nearest code at 38 ohm at tt and ss_cold, and 40 ohm gave code 15 at ss_cold (dev runs). The stage and
        comparator benches run at 35 ohm.
-     - ``stage`` at 35 ohm: code 16 at every corner (-0.0093 % to +0.0027 %), clean-clone run of 52c3039.
-       Over eight mismatch samples the worst is +0.0405 %, where sample 1 latched code 15 one code off the
-       nearest (``signoff/pending``). The same sample latched code 15 through 20 and 30 ohm too (dev runs),
-       so that miss does not come from the references.
+     - ``stage`` at 35 ohm: code 16 at every corner (-0.0095 % to +0.0065 %), clean-clone run of a8346fc.
+       Over eight mismatch samples the worst is +0.0403 %, where sample 5 latched code 16 one code off the
+       nearest (``signoff/pending``). A sample of the run of 52c3039 with the same kind of miss latched the
+       same code through 20 and 30 ohm too (dev runs), so the miss does not come from the references.
+   * - 27
+     - The clean-clone sign-off took 635 CPU minutes and 97 minutes on 8 cores (stage 246 in twelve runs,
+       psrr 144, calcomp 78, common_mode 27, settling 27, and the trim fault's rerun of the model bench at
+       four corners), about 320 minutes on a 2-core machine against CI's 120. In 20-clock runs of the stage,
+       ideal clock phases took 172 CPU seconds against 306 with the clock generator.
+     - blocking
+     - Cut what is simulated, not its accuracy: a comparison in two clocks, one bench from power-up for the
+       stage and its common modes, the trim fault on the coupling network alone, shorter PSRR and settling
+       runs, a clock generator with fewer slow sequential edges, and wider extracted fingers (table below).
+     - CPU per bench and in all, in the README: 316 CPU minutes and 46 minutes on 8 cores (clean-clone run of
+       a8346fc), still over the 150 that a 2-core machine needs (``ci_cpu`` in ``signoff/pending``).
+
+Row 27 lever by lever, each measured on its own at tt against the circuit and benches before it (dev runs),
+and what the whole sign-off spent on each bench before and after (clean-clone runs of 52c3039 and a8346fc,
+analysis CPU minutes from ``scripts/bench_cpu.py``):
+
+=================================  ==========================================  ======================================
+Lever                              Saving on its own at tt (dev runs)          Benches in the whole run (minutes)
+=================================  ==========================================  ======================================
+a. comparison in two clocks        stage 1,019 to 884 s (-13 %), comparator    stage 246.3 to 139.0, calcomp 77.8
+                                   bench 186 to 127 s (-31 %)                  to 43.5, model 34.8 to 22.6
+b. one power-up bench              the common_mode bench, 12 runs              common_mode 27.1 to none
+c. faults on short benches         the trim fault's model bench at four        faults 1,092 to 179 s of wall time
+                                   corners to 4.4 s a corner
+d. shorter PSRR and settling runs  PSRR 422 to 270 s, settling about -20 %     psrr 143.6 to 58.3, settling 27.0 to
+                                                                               16.2
+e. clock generator                 20-clock stage 320 to 273 s (-15 %)         in stage, psrr, settling and model
+f. wider extracted fingers         20-clock stage -11 to -18 %                 in every bench with the amplifiers
+=================================  ==========================================  ======================================
+
+The whole of ``.ci/run`` went from 635 to 316 CPU minutes. What is left is the stage bench (139 minutes in
+twelve runs fixed by the rows, about 11.6 a run), the PSRR bench (58) and the comparator bench (44).

@@ -39,50 +39,51 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 52c3039, 97 minutes of wall time and 635 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI and one mismatch sample that calibrated one code off the nearest, stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit a8346fc, 46 minutes of wall time and 316 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI, one mismatch sample that calibrated one code off the nearest and two noisy model calibrations at ff_hot, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic |
-| gain error after calibration, worst mismatch sample | at most 0.15 | 0.040495 | % | tt sample 1 | 0.0012603 | 0.040495 | met on the schematic |
-| gain error after calibration, stretch goal | at most 0.05 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic (stretch) |
-| clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.033103 | 0.033103 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.0088608 | 0.033103 | met on the schematic |
-| clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
-| supply power while converting, calibration logic excluded | at most 7 | 3.2294 | mW | tt | 3.2294 | 3.2294 | met on the schematic |
-| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0015685 | % | ss_hot | 0.00010681 | 0.0015685 | met on the schematic |
-| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.634 | met on the schematic |
-| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.043 | deg | ff_hot | 89.043 | 105.17 | met on the schematic |
-| phase margin of the main amplifier's common-mode loop | at least 55 | 112.71 | deg | ss_hot | 112.71 | 120.03 | met on the schematic |
-| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
-| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.3 | uV rms | ff_hot | 135.69 | 215.3 | met on the schematic |
-| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 71.332 | dB | tt sample 9 | 71.332 | 78.762 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.20351 | mV | tt sample 14 | 0.035004 | 0.20351 | met on the schematic |
-| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.0082384 | pp | tt | 0.0082384 | 0.0082384 | met on the schematic |
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0094565 | % | ss_cold | 0.0013766 | 0.0094565 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.040288 | % | tt sample 5 | 0.0035304 | 0.040288 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.0094565 | % | ss_cold | 0.0013766 | 0.0094565 | met on the schematic (stretch) |
+| clocks from reset release until the trim code is latched and done is raised | at most 64 | 35 | clocks | tt | 35 | 35 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.02929 | LSB | tt | 0.02929 | 0.02929 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.02929 | LSB | tt | 0.017019 | 0.02929 | met on the schematic |
+| clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 8 | 10 | met on the schematic |
+| supply power while converting, calibration logic excluded | at most 7 | 3.1557 | mW | tt | 3.1557 | 3.1557 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0013587 | % | ss_hot | 0.00023543 | 0.0013587 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 78.675 | deg | ff_hot | 78.675 | 92.926 | met on the schematic |
+| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 88.987 | deg | ff_hot | 88.987 | 105.06 | met on the schematic |
+| phase margin of the main amplifier's common-mode loop | at least 55 | 117.1 | deg | ss_hot | 117.1 | 122.92 | met on the schematic |
+| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.728 | deg | ff_hot | 67.728 | 73.346 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.38 | uV rms | ff_hot | 135.69 | 215.38 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 66.628 | dB | tt sample 14 | 66.628 | 76.916 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.27009 | mV | tt sample 2 | 0.034687 | 0.27009 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.016898 | pp | tt | 0.016898 | 0.016898 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
 | gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
-| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.613 | dB | ff_hot | 60.613 | 61.074 | met on the schematic (stretch) |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.623 | dB | ff_hot | 60.623 | 61.072 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 42.11 | ns | tt | 42.11 | 42.11 | met |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
-| phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.678 | deg | ss_cold | 90.678 | 90.929 | met |
-| phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.636 | deg | ff_hot | 77.636 | 81.215 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 15.57 | ns | tt | 15.57 | 15.57 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
+| phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.772 | deg | ss_cold | 90.772 | 91.021 | met |
+| phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.41 | deg | ff_hot | 77.41 | 83.102 | met |
 | largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
 | settling of the comparator's auto-zero short across its summing nodes, to 1e-4 | at most 25 | 9.1342 | ns | ss_cold | 1.4473 | 9.1342 | met on the schematic |
 | settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
 | settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
 | settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.11163 | mV | ff_hot | 0.047265 | 0.11163 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.10943 | mV | ff_hot | 0.06053 | 0.10943 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2703 | mV | ss_hot | 0.0223 | 5.2703 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.8333 | mV | ff_hot | 5.0816 | 9.8333 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4223 | mV | tt sample 4 | 1.1538 | 6.4223 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.033 | mV | tt sample 4 | 1.6578 | 13.033 | met on the schematic |
-| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.021427 | % | ss_cold | 2.7504e-07 | 0.021427 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.1461 | mV | ff_hot | 1.0471 | 5.1461 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 3.4684 | mV | tt | 2.725 | 3.4684 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 5.6369 | mV | tt sample 5 | 0.39105 | 5.6369 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 14.018 | mV | tt sample 1 | 0.26856 | 14.018 | met on the schematic |
+| main amplifier's differential output at the end of a sample phase that follows the full-scale residue before it | at most 0.05 | 0.0040293 | % | ss_hot | 0.00029759 | 0.0040293 | met on the schematic |
+| smallest gain change between adjacent trim codes, from the coupling network alone | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 <!-- results end -->
 
 ## Commands
@@ -109,46 +110,48 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit 52c3039, with an empty HOME and nothing else running, timed with its
-children by `/usr/bin/time`, took 635 CPU minutes (37,891 s user and 201 s system) and 97 minutes of wall
-time on this 8-core machine. CI must stay under 150 CPU minutes to finish well inside two hours on a 2-core
-machine, where this run would take about 320 minutes, so the limit is not met and stands in
-`signoff/pending` (`ci_cpu`). The stage bench takes 246 of them in twelve runs (four corners and eight
-mismatch samples), the PSRR bench 144 (its fit drops the first ripple period and fits the next two), and
-the comparator bench 78 (it runs the signal path from power-up through nine calibration comparisons at
-every corner and 16 mismatch samples). The planted faults took 1,092 s of wall time on top. The numerical
-settings that were tried, and what each did to the residues, are in `doc/design_notes.rst` (CPU time
-against the CI budget). The same work varies from run to run and from machine to machine by up to a third.
+`.ci/run` on a clean clone of commit a8346fc, with an empty HOME and nothing else running, timed with its
+children by `/usr/bin/time -v` (`env -i PATH=$PATH PDK_ROOT=/opt/pdk HOME=$(mktemp -d) CI=true /usr/bin/time -v
+bash .ci/run`), took 316 CPU minutes (18,832 s user and 122 s system) and 46 minutes of wall time on this
+8-core machine, against 635 and 97 minutes for 52c3039. CI must stay under 150 CPU minutes to finish well
+inside two hours on a 2-core machine, where this run would take about 160 minutes, so the limit is not met
+and stands in `signoff/pending` (`ci_cpu`). The stage bench takes 139 of them in twelve runs (four corners
+and eight mismatch samples, fixed by the rows), the PSRR bench 58 and the comparator bench 44. The planted
+faults took 179 s of wall time on top (1,092 s before). What each change saved, measured on its own at tt,
+is in `doc/design_review.rst` (row 27) and `doc/design_notes.rst` (Cutting what is simulated). The same work
+varies from run to run and from machine to machine by up to a tenth.
 
-Analysis CPU time per bench in the run of 52c3039, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
-(the time that ngspice reports for its analyses, without reading the netlist; the runs of the planted faults
-are not in it, and the command benches report no time of their own):
+Analysis CPU time per bench in the run of a8346fc, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
+run in the clone (the time that ngspice reports for its analyses, without reading the netlist; the runs of
+the planted faults are not in it, and a command bench is timed by the ngspice runs that it starts):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 246.3 |
-| residue/psrr | 16 | 143.6 |
-| residue/calcomp | 20 | 77.8 |
-| residue/common_mode | 12 | 27.1 |
-| residue/settling | 4 | 27.0 |
-| residue/loops | 4 | 7.0 |
-| ota_main/loops | 4 | 4.9 |
-| residue/subadc_check | 4 | 4.2 |
-| ota_aux/loops | 4 | 2.3 |
-| residue/noise | 4 | 2.1 |
-| residue/replica | 4 | 1.0 |
-| residue/small_switches | 4 | 0.4 |
+| residue/stage | 12 | 139.0 |
+| residue/psrr | 16 | 58.3 |
+| residue/calcomp | 20 | 43.5 |
+| residue/settling | 4 | 16.2 |
+| residue/loops | 4 | 5.5 |
+| residue/subadc_check | 4 | 4.1 |
+| ota_main/loops | 4 | 3.2 |
+| residue/noise | 4 | 1.9 |
+| ota_aux/loops | 4 | 1.5 |
+| residue/replica | 4 | 0.8 |
+| residue/small_switches | 4 | 0.3 |
 | residue/switch | 4 | 0.0 |
-| all decks | 96 | 543.8 |
+| all decks | 84 | 274.3 |
+| residue/model | 4 | 22.6 (the ngspice runs that the command started) |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
-| residue/model | 4 | not timed (command bench) |
+| residue/trim | 4 | not timed (command bench) |
+| all ngspice runs | 88 | 296.9 |
 
 The model bench runs the comparator deck, the coupling network, loops, noise, the sub-ADC threshold search
-and the fixed-code stage runs at every corner, and the planted fault in the trim array reruns it at every
-corner. The stage runs at `xtrtol = 3`, which took a third fewer time points than the default in a run at tt
-on the extracted cells, with residues within 9.2 uV of a reltol = 1e-4 run (dev runs, recorded in
-`doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule moved comparator decisions and are not used.
+and the fixed-code stage runs at every corner. The trim bench runs the coupling network alone, so that the
+planted fault in the trim array reruns only that. The stage runs at `xtrtol = 3`, which took a third fewer
+time points than the default in a run at tt on the extracted cells, with residues within 9.2 uV of a
+reltol = 1e-4 run (dev runs, recorded in `doc/design_notes.rst`). `xtrtol = 7` and the trapezoidal rule
+moved comparator decisions and are not used.
 
 ## Tools
 

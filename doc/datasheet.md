@@ -77,7 +77,9 @@ same. At 35 ohm both corners latched code 16, and so did ss_cold at 38 ohm and t
 dev runs). vcm alone through 1 kohm at ss_cold and 300 ohm at tt, with refp and refn at 30 ohm, still gave
 code 16, so refp and refn set the limit. The reference buffer must hold each pin within 35 ohm, which leaves some margin below
 the 40 ohm that failed, and the stage and comparator benches run at that value. The other block benches use
-20 ohm.
+20 ohm. These dev runs were made before the two-clock comparison, the new clock generator and the wider
+fingers, and have not been repeated since. The stage bench at 35 ohm still latched code 16 at every corner in
+the run of a8346fc.
 
 ## Performance
 
@@ -88,50 +90,51 @@ arrays, comparators, clock generator). The noise row is an estimate from .noise 
 ngspice has no periodic noise analysis. The model rows come from the model bench.
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 52c3039, 97 minutes of wall time and 635 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI and one mismatch sample that calibrated one code off the nearest, stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit a8346fc, 46 minutes of wall time and 316 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI, one mismatch sample that calibrated one code off the nearest and two noisy model calibrations at ff_hot, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic |
-| gain error after calibration, worst mismatch sample | at most 0.15 | 0.040495 | % | tt sample 1 | 0.0012603 | 0.040495 | met on the schematic |
-| gain error after calibration, stretch goal | at most 0.05 | 0.0093277 | % | ss_cold | 0.002719 | 0.0093277 | met on the schematic (stretch) |
-| clocks from reset release until the trim code is latched and done is raised | at most 64 | 47 | clocks | tt | 47 | 47 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.033103 | 0.033103 | met on the schematic |
-| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.033103 | LSB | tt | 0.0088608 | 0.033103 | met on the schematic |
-| clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 7 | 10 | met on the schematic |
-| supply power while converting, calibration logic excluded | at most 7 | 3.2294 | mW | tt | 3.2294 | 3.2294 | met on the schematic |
-| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0015685 | % | ss_hot | 0.00010681 | 0.0015685 | met on the schematic |
-| phase margin of the main amplifier loop in the amplify phase | at least 55 | 79.43 | deg | ff_hot | 79.43 | 94.634 | met on the schematic |
-| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 89.043 | deg | ff_hot | 89.043 | 105.17 | met on the schematic |
-| phase margin of the main amplifier's common-mode loop | at least 55 | 112.71 | deg | ss_hot | 112.71 | 120.03 | met on the schematic |
-| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.545 | deg | ff_hot | 67.545 | 72.188 | met on the schematic |
-| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.3 | uV rms | ff_hot | 135.69 | 215.3 | met on the schematic |
-| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 71.332 | dB | tt sample 9 | 71.332 | 78.762 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.20351 | mV | tt sample 14 | 0.035004 | 0.20351 | met on the schematic |
-| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.0082384 | pp | tt | 0.0082384 | 0.0082384 | met on the schematic |
+| gain error after calibration, from the residue span at plus and minus full scale | at most 0.15 | 0.0094565 | % | ss_cold | 0.0013766 | 0.0094565 | met on the schematic |
+| gain error after calibration, worst mismatch sample | at most 0.15 | 0.040288 | % | tt sample 5 | 0.0035304 | 0.040288 | met on the schematic |
+| gain error after calibration, stretch goal | at most 0.05 | 0.0094565 | % | ss_cold | 0.0013766 | 0.0094565 | met on the schematic (stretch) |
+| clocks from reset release until the trim code is latched and done is raised | at most 64 | 35 | clocks | tt | 35 | 35 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.02929 | LSB | tt | 0.02929 | 0.02929 | met on the schematic |
+| largest residue error over a full-scale input staircase after calibration, in 10-bit LSB at the input | at most 1 | 0.02929 | LSB | tt | 0.017019 | 0.02929 | met on the schematic |
+| clocks after the supply ramp until both output common modes are within 20 mV of 0.9 V | at most 16 | 10 | clocks | ss_cold | 8 | 10 | met on the schematic |
+| supply power while converting, calibration logic excluded | at most 7 | 3.1557 | mW | tt | 3.1557 | 3.1557 | met on the schematic |
+| full-scale settling error at the end of a 45 ns amplify phase | at most 0.05 | 0.0013587 | % | ss_hot | 0.00023543 | 0.0013587 | met on the schematic |
+| phase margin of the main amplifier loop in the amplify phase | at least 55 | 78.675 | deg | ff_hot | 78.675 | 92.926 | met on the schematic |
+| phase margin of the auxiliary amplifier loop in the amplify phase | at least 55 | 88.987 | deg | ff_hot | 88.987 | 105.06 | met on the schematic |
+| phase margin of the main amplifier's common-mode loop | at least 55 | 117.1 | deg | ss_hot | 117.1 | 122.92 | met on the schematic |
+| phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.728 | deg | ff_hot | 67.728 | 73.346 | met on the schematic |
+| input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.38 | uV rms | ff_hot | 135.69 | 215.38 | met on the schematic |
+| input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 66.628 | dB | tt sample 14 | 66.628 | 76.916 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.27009 | mV | tt sample 2 | 0.034687 | 0.27009 | met on the schematic |
+| largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.016898 | pp | tt | 0.016898 | 0.016898 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
 | gain change from trim code 0 to code 31, extracted from the coupling network | at least 1.5 | 1.6165 | % | ff_hot | 1.6165 | 2.0288 | met on the schematic |
-| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.613 | dB | ff_hot | 60.613 | 61.074 | met on the schematic (stretch) |
+| 10-bit pipeline SNDR near Nyquist, model with ideal later stages | at least 58 | 60.623 | dB | ff_hot | 60.623 | 61.072 | met on the schematic (stretch) |
 | failed checks of the self-checking bench around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | violations left by the detailed router | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 42.11 | ns | tt | 42.11 | 42.11 | met |
-| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.17 | ns | tt | 0.17 | 0.17 | met |
-| phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.678 | deg | ss_cold | 90.678 | 90.929 | met |
-| phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.636 | deg | ff_hot | 77.636 | 81.215 | met |
+| worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 15.57 | ns | tt | 15.57 | 15.57 | met |
+| worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.12 | ns | tt | 0.12 | 0.12 | met |
+| phase margin of the main amplifier's replica servo that sets the CMFB reference, lower of the two phases | at least 55 | 90.772 | deg | ss_cold | 90.772 | 91.021 | met |
+| phase margin of the auxiliary amplifier's half-circuit replica that sets its CMFB reference, lower of the two phases | at least 55 | 77.41 | deg | ff_hot | 77.41 | 83.102 | met |
 | largest on-resistance of the standard transmission gate from 0.45 to 1.35 V | at most 1000 | 844.08 | ohm | ss_cold | 231.56 | 844.08 | met on the schematic |
 | settling of the comparator's auto-zero short across its summing nodes, to 1e-4 | at most 25 | 9.1342 | ns | ss_cold | 1.4473 | 9.1342 | met on the schematic |
 | settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
 | settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
 | settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.11163 | mV | ff_hot | 0.047265 | 0.11163 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.10943 | mV | ff_hot | 0.06053 | 0.10943 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.2703 | mV | ss_hot | 0.0223 | 5.2703 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 9.8333 | mV | ff_hot | 5.0816 | 9.8333 | met on the schematic |
-| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 6.4223 | mV | tt sample 4 | 1.1538 | 6.4223 | met on the schematic |
-| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 13.033 | mV | tt sample 4 | 1.6578 | 13.033 | met on the schematic |
-| main amplifier's differential output at the end of a sample phase, against the full-scale residue before it | at most 0.05 | 0.021427 | % | ss_cold | 2.7504e-07 | 0.021427 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.1461 | mV | ff_hot | 1.0471 | 5.1461 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 3.4684 | mV | tt | 2.725 | 3.4684 | met on the schematic |
+| main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 5.6369 | mV | tt sample 5 | 0.39105 | 5.6369 | met on the schematic |
+| auxiliary amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 14.018 | mV | tt sample 1 | 0.26856 | 14.018 | met on the schematic |
+| main amplifier's differential output at the end of a sample phase that follows the full-scale residue before it | at most 0.05 | 0.0040293 | % | ss_hot | 0.00029759 | 0.0040293 | met on the schematic |
+| smallest gain change between adjacent trim codes, from the coupling network alone | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 <!-- results end -->
 
 ## Model against transistors
@@ -148,16 +151,16 @@ the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 i
 the model's figure beside it is the product-of-errors prediction.
 
 <!-- model start: written by scripts/doc_tables.py -->
-From the model bench of the clean-clone run of 52c3039 (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, the comparator offset from the comparator bench driven by the signal path, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
+From the model bench of the clean-clone run of a8346fc (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, the comparator offset from the comparator bench driven by the signal path, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
 
 | Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Sub-ADC low (mV) | Sub-ADC high (mV) | Comparator noise (mV) | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -0.0042 | -0.0123 | +0.9593 | +0.9514 | -0.9077 | -0.9159 | 0.0329 | -206.8 | +206.4 | 0.82 | 60.9 | 47.0 | 16 | 60.82 |
-| ss_cold | -0.0089 | -0.0123 | +1.0395 | +1.0507 | -1.0175 | -1.0112 | 0.0211 | -203.7 | +204.1 | 0.65 | 65.1 | 47.9 | 15 | 61.07 |
-| ss_hot | -0.0049 | -0.0125 | +1.0621 | +1.0552 | -1.0077 | -1.0144 | 0.0276 | -206.8 | +206.8 | 0.88 | 58.5 | 44.3 | 16 | 60.83 |
-| ff_hot | +0.0039 | +0.0067 | +0.8605 | +0.8639 | -0.7992 | -0.7969 | 0.0395 | -210.0 | +210.4 | 1.02 | 44.2 | 45.0 | 16 | 60.61 |
+| tt | +0.0040 | -0.0125 | +0.9671 | +0.9502 | -0.8985 | -0.9153 | 0.0326 | -206.8 | +206.4 | 0.82 | 61.3 | 45.7 | 16 | 60.82 |
+| ss_cold | -0.0095 | -0.0123 | +1.0403 | +1.0504 | -1.0181 | -1.0111 | 0.0212 | -203.7 | +204.1 | 0.65 | 65.7 | 47.2 | 16 | 61.07 |
+| ss_hot | +0.0010 | -0.0126 | +1.0678 | +1.0546 | -1.0016 | -1.0141 | 0.0275 | -206.8 | +206.8 | 0.88 | 58.7 | 43.7 | 16 | 60.83 |
+| ff_hot | +0.0070 | +0.0045 | +0.8620 | +0.8602 | -0.7946 | -0.7978 | 0.0391 | -210.0 | +210.4 | 1.02 | 44.7 | 42.8 | 16 | 60.62 |
 
-Agreement at tt, the largest difference over codes 0, 16 and 31: 0.0082 pp.
+Agreement at tt, the largest difference over codes 0, 16 and 31: 0.0169 pp.
 <!-- model end -->
 
 ## Records from the model
@@ -168,22 +171,24 @@ coherent sine near Nyquist (-0.5 dBFS), and a full-scale ramp with 256 samples i
 that most seeds latched. The gain error limit is 0.15 % (stretch 0.05 %) and the SNDR stretch is 58 dB.
 
 <!-- records start: written by scripts/doc_tables.py -->
-From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of 52c3039 (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
+From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of a8346fc (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
 
 | Corner | Seeds | Latched codes (seeds) | Nearest code | Mean gain error (%) | Sigma (%) | Worst (%) | Seeds over 0.15 % | Seeds over 0.05 % | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 14 (5), 15 (317), 16 (633), 17 (45) | 16 | 0.0047 | 0.0332 | 0.1081 | 0 | 50 | 60.81 | 86.0 | 0.074 | 0.080 |
-| ss_cold | 1000 | 15 (205), 16 (770), 17 (25) | 16 | -0.0003 | 0.0295 | 0.0787 | 0 | 230 | 61.08 | 85.2 | 0.082 | 0.063 |
-| ss_hot | 1000 | 14 (5), 15 (289), 16 (666), 17 (40) | 16 | 0.0048 | 0.0355 | 0.1211 | 0 | 334 | 60.82 | 85.9 | 0.074 | 0.080 |
-| ff_hot | 1000 | 14 (19), 15 (322), 16 (540), 17 (118), 18 (1) | 16 | 0.0196 | 0.0364 | 0.1138 | 0 | 342 | 60.57 | 87.1 | 0.074 | 0.072 |
+| tt | 1000 | 14 (5), 15 (353), 16 (595), 17 (47) | 16 | 0.0065 | 0.0341 | 0.1078 | 0 | 52 | 60.81 | 86.1 | 0.074 | 0.080 |
+| ss_cold | 1000 | 15 (230), 16 (753), 17 (17) | 16 | 0.0018 | 0.0298 | 0.0787 | 0 | 247 | 61.08 | 85.2 | 0.082 | 0.063 |
+| ss_hot | 1000 | 14 (4), 15 (321), 16 (628), 17 (47) | 16 | 0.0063 | 0.0369 | 0.1209 | 0 | 372 | 60.82 | 85.9 | 0.074 | 0.080 |
+| ff_hot | 1000 | 13 (2), 14 (18), 15 (352), 16 (512), 17 (115), 18 (1) | 16 | 0.0193 | 0.0372 | 0.1648 | 2 | 373 | 60.57 | 87.3 | 0.078 | 0.070 |
 <!-- records end -->
 
-No seed ends above the gain error limit of 0.15 % at any corner (0.121 % at worst, ss_hot). In the run
-before, with the comparator offset from a bench that saw only its static offset, 2 of 1000 seeds at ff_hot
-ended above it. The stretch goal of 0.05 % is missed in 50 (tt) to 342 (ff_hot) of the 1000 seeds, because
-one trim step (0.052 % at ff_hot to 0.065 % at ss_cold) is about the stretch goal itself, and the
-comparator noise (0.65 to 1.02 mV per decision) moves the latched code from the nearest one in a quarter to
-almost half of the seeds. The model's noisy calibrations centre on code 16 at every corner, as the transistor
+At tt, ss_cold and ss_hot no seed ends above the gain error limit of 0.15 % (0.121 % at worst, ss_hot). At
+ff_hot 2 of the 1000 seeds latch code 13, three steps from the nearest, and end at 0.165 %, which stands in
+`signoff/pending`. In the run of 52c3039 no seed ended above it, so the corner sits at the edge of the noise
+tail. With 16 tracking comparisons instead of 8 (51 clocks of calibration), the same parameters gave no seed
+above 0.15 % and 0.111 % at worst (model, 1000 seeds). The stretch goal of 0.05 % is missed in 52 (tt) to 373
+(ff_hot) of the 1000 seeds, because one trim step (0.052 % at ff_hot to 0.065 % at ss_cold) is about the
+stretch goal itself, and the comparator noise (0.65 to 1.02 mV per decision) moves the latched code from the
+nearest one in a quarter to almost half of the seeds. The model's noisy calibrations centre on code 16 at every corner, as the transistor
 stage does.
 
 ## Curves
@@ -191,42 +196,43 @@ stage does.
 The plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run and the
 model records named below.
 
-The sign-off run is the clean-clone run of 52c3039 (`.ci/run`), and the model records were made by `make records` from its
+The sign-off run is the clean-clone run of a8346fc (`.ci/run`), and the model records were made by `make records` from its
 model bench. Every transistor curve is at the four corners with both amplifiers extracted from their layouts
 and the other blocks as schematics.
 
 ![Residue transfer](residue_transfer.png)
 
 Held residue over the stage bench's input staircase after calibration, against the ideal 2 vin - d vref, and
-each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.033 LSB at
-tt and 0.025 LSB at ss_cold (stage bench, the clean-clone run of 52c3039).
+each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.029 LSB at
+tt and 0.026 LSB at ss_cold (stage bench, the clean-clone run of a8346fc).
 
 ![Settling](settling.png)
 
 Residue through the 45 ns amplify phase after a full-scale step of either sign, and its error against the
-residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of 52c3039).
+residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of a8346fc).
 
 ![Loop gains](loop_gains.png)
 
 Magnitude and phase of the main and auxiliary differential loop gains in the amplify phase (loop bench,
-the clean-clone run of 52c3039).
+the clean-clone run of a8346fc).
 
 ![Noise density](noise_density.png)
 
 Noise density of the residue across the adder capacitors in the amplify phase, and referred to the input by
 the stage gain of 2. This is an estimate from .noise, because ngspice has no periodic noise analysis, and the
-sampled kT/C is not in it (noise bench, the clean-clone run of 52c3039).
+sampled kT/C is not in it (noise bench, the clean-clone run of a8346fc).
 
 ![Calibration](calibration.png)
 
 Trim code and done against clocks after reset release, through calibration and the staircase that follows.
-Calibration ends at code 16 at every corner (stage bench, the clean-clone run of 52c3039).
+Calibration ends at code 16 at every corner, and done rises 35 clocks after reset release (stage bench,
+the clean-clone run of a8346fc).
 
 ![Spectrum](spectrum.png)
 
 Output spectrum of the pipeline in dBFS for a coherent sine of 32,635 cycles in 65,536 samples at 10 MS/s
 (4.98 MHz, -0.5 dBFS), with the stage's estimated noise, at the code that most seeds latched. This comes from
-the model (`make records`, parameters from the clean-clone run of 52c3039).
+the model (`make records`, parameters from the clean-clone run of a8346fc).
 
 ![Main amplifier layout](ota_main_layout.png) ![Auxiliary amplifier layout](ota_aux_layout.png)
 
