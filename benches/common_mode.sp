@@ -30,14 +30,15 @@ vcms vcm_s 0 0.9
 rcm vcm_s vcm 20
 ccm vcm 0 200p
 
-* Phases as the clock generator makes them, scaled with the supply ramp: p1 from 2.3 ns to 51.6 ns,
-* p2 from 52.3 ns to 101.6 ns, and p1e and p2e falling 1.1 ns before them.
-vu1 u1 0 pulse(0 1 2.3n 0.2n 0.2n 49.1n 100n)
-vu1e u1e 0 pulse(0 1 2.3n 0.2n 0.2n 48n 100n)
-vu2 u2 0 pulse(0 1 52.3n 0.2n 0.2n 49.1n 100n)
-vu2e u2e 0 pulse(0 1 52.3n 0.2n 0.2n 48n 100n)
-vup u_plus 0 pulse(0 1 52.3n 0.2n 0.2n 49.1n 200n)
-vum u_minus 0 pulse(0 1 152.3n 0.2n 0.2n 49.1n 200n)
+* Phases as the clock generator makes them at tt (benches/clock_phases.sp), scaled with the supply ramp,
+* at half supply: p1 from 2.6 ns to 51.35 ns, p2 from 52.62 ns to 101.35 ns, and p1e and p2e falling
+* 1.16 ns before them and rising 0.11 ns after them.
+vu1 u1 0 pulse(0 1 2.5n 0.2n 0.2n 48.55n 100n)
+vu1e u1e 0 pulse(0 1 2.61n 0.2n 0.2n 47.27n 100n)
+vu2 u2 0 pulse(0 1 52.52n 0.2n 0.2n 48.53n 100n)
+vu2e u2e 0 pulse(0 1 52.63n 0.2n 0.2n 47.26n 100n)
+vup u_plus 0 pulse(0 1 52.52n 0.2n 0.2n 48.53n 200n)
+vum u_minus 0 pulse(0 1 152.52n 0.2n 0.2n 48.53n 200n)
 bp1 p1 0 v = v(vdd)*v(u1)
 bp1b p1b 0 v = v(vdd)*(1 - v(u1))
 bp1e p1e 0 v = v(vdd)*v(u1e)
@@ -97,7 +98,7 @@ let vod_main = v(outmp) - v(outmn)
 set settle = 2
 set k = 2
 while $k <= 23
-  let tk = $k*100e-9 + 100e-9
+  let tk = $k*100e-9 + 99.7e-9
   meas tran cmm find cm_main at = $&tk
   meas tran cma find cm_aux at = $&tk
   let worst = max(abs(cmm - 0.9), abs(cma - 0.9))
@@ -111,9 +112,9 @@ end
 let cm_settle_clocks = $settle - 2
 
 * main output left at the end of the sample phase, against the residue before it
-meas tran cm_main_last find cm_main at = 2400n
-meas tran cm_aux_last find cm_aux at = 2400n
-meas tran residue_last find vod_main at = 2300n
+meas tran cm_main_last find cm_main at = 2399.7n
+meas tran cm_aux_last find cm_aux at = 2399.7n
+meas tran residue_last find vod_main at = 2299.7n
 meas tran residue_left find vod_main at = 2350n
 let cm_main_mv = 1000*(cm_main_last - 0.9)
 let cm_aux_mv = 1000*(cm_aux_last - 0.9)

@@ -109,6 +109,9 @@ Sequential edges that set the time step
    Newton iterations       43,955   37,976   -14 %
    ======================  =======  =======  ======
 
+   The phase bench carries project rows for the 1 to 2 ns gaps and for the early phases' lag at every
+   corner, and the comparator and common-mode benches take their ideal phases from its figures at tt.
+
    Ideal phases took 44 % less CPU time in the same cut, so about two thirds of the generator's cost remains.
    The whole stage then took 939 CPU seconds at tt and 962 at ss_cold, calibrated to code 16 at both, with a
    gain error of +0.0048 % at tt and -0.0094 % at ss_cold (-0.0032 % and -0.0093 % in the clean-clone run of
