@@ -493,11 +493,12 @@ Cutting what is simulated
    The fault in the Miller capacitor still reruns the loops bench, whose twelve AC analyses cover all four
    loops. A deck with the main loop alone would save a few CPU minutes a run and was not built.
 
-   With every lever in, ``.ci/run`` on a clean clone of a8346fc took 316 CPU minutes (18,832 s user and
-   122 s system) and 46 minutes on 8 cores, against 635 and 97 for 52c3039, and the faults took 179 s of
+   With every lever in, ``.ci/run`` on a clean clone of 19c227e took 328 CPU minutes (19,538 s user and
+   140 s system) and 47 minutes on 8 cores, against 635 and 97 for 52c3039, and the faults took 181 s of
    wall time against 1,092. That is still about twice the 150 minutes that a 2-core machine needs. The
-   stage bench takes 139 of them in its twelve runs, about 11.6 minutes a run, the PSRR bench 58 and the
-   comparator bench 44. Ideal phases in the 20-clock cut still ran 44 % faster than the new clock
+   stage bench takes 145 of them in its twelve runs, about 12 minutes a run, the PSRR bench 57 and the
+   comparator bench 51. The run of a8346fc before it, the same circuits with the comparator bench on the old
+   generator's phases and no phase rows, took 316 CPU minutes, so single runs scatter by a few percent. Ideal phases in the 20-clock cut still ran 44 % faster than the new clock
    generator, so most of its cost is the edges themselves, and the stage's twelve runs are set by the rows.
 
    Two figures moved more than the others in that run. The model's agreement with the transistors at tt
@@ -657,10 +658,10 @@ Calibration one code off in one mismatch sample
    needs some 20 ns a stage inside the 48 ns phase. The row stays in ``signoff/pending``.
 
    The new clock generator and the wider fingers changed the number of devices, and with it every
-   mismatch draw. In the clean-clone run of a8346fc sample 5 latched code 16 with +0.0403 % where code 17
+   mismatch draw. In the clean-clone run of 19c227e sample 5 latched code 16 with +0.0403 % where code 17
    gives about -0.018 %, the same kind of miss, and sample 4 latched code 15 with +0.0335 % where code 16
-   is nearer, inside the bound. The comparator bench gave -0.16 to +0.24 mV over its 16 samples in that
-   run, about the spread before, so the cause is unchanged.
+   is nearer, inside the bound. The comparator bench gave -0.17 to +0.24 mV over its 16 samples in that
+   run (0.107 mV standard deviation), about the spread before, so the cause is unchanged.
 
 Comparator search too narrow for the trim fault
    The planted trim fault halves the units of the trim's most significant bit, so at code 16 the span is

@@ -45,7 +45,7 @@ stands in ``signoff/pending``.
      - The latch fires at the start of the clock after cycle B, and ``cal_ctrl`` passes its decision to the
        trim without a register in that clock, so the p1 latches take the new code in the same sample phase
        (a third clock per bit did this in the first cut, at 13 clocks more of calibration).
-     - ``stage`` at every corner: 35 clocks, code 16 (clean-clone run of a8346fc). The ``logic`` bench with
+     - ``stage`` at every corner: 35 clocks, code 16 (clean-clone run of 19c227e). The ``logic`` bench with
        every best code from 0 to 31 and between codes checks in each run that cycles A and B of every
        comparison ran on one code, and a patch that delays the model latch past the sample phase makes it fail
        (``tests/test_logic.py``).
@@ -191,7 +191,7 @@ amplifiers, unless the column says otherwise.
      - Every bench that needs the network instantiates ``signal_path``; the PSRR fit removes a linear drift;
        the common modes are read just before p2e falls; project rows hold both common modes under mismatch.
      - ``loops``, ``psrr``, ``stage`` (rows ``main_common_mode_mismatch`` and ``aux_common_mode_mismatch``:
-       5.6 and 14.0 mV at worst against 20, clean-clone run of a8346fc).
+       5.6 and 14.0 mV at worst against 20, clean-clone run of 19c227e).
    * - 22
      - The replica servo of ``ota_main`` and the cmref replica of ``ota_aux`` are feedback loops that no bench
        showed. The cmref loop had 50.7 degrees in p1 (schematic, tt).
@@ -209,7 +209,7 @@ amplifiers, unless the column says otherwise.
        mismatch.
      - ``small_switches``: the short settles in 9.1 ns at ss_cold (``short_settling``, at most 25 ns).
        ``stage`` at ss_cold latches code 16 with -0.0095 %, and the stretch row is 0.0095 % at worst over the
-       four corners (clean-clone run of a8346fc).
+       four corners (clean-clone run of 19c227e).
    * - 24
      - The comparator bench stepped ideal main outputs while the vcm ties were still closed, so it saw only
        the static offset (0.066 mV at ss_cold where the stage's comparator was off by about 0.6 mV), and the
@@ -219,8 +219,8 @@ amplifiers, unless the column says otherwise.
        slewing from the previous cycle, and finds the span at which the decision turns. The model takes the
        comparator offset from the same deck. ``small_switches`` gives each small switch class (auto-zero
        short, comparator select, trim select, adder switch) a settling row at its own node's capacitance.
-     - ``calcomp``: ``cal_offset`` 0.270 mV at worst over 16 mismatch samples at tt (sample 2), and
-       ``cal_offset_corners`` 0.109 mV at worst over the four corners (ff_hot), clean-clone run of a8346fc.
+     - ``calcomp``: ``cal_offset`` 0.265 mV at worst over 16 mismatch samples at tt (sample 2), and
+       ``cal_offset_corners`` 0.118 mV at worst over the four corners (ff_hot), clean-clone run of 19c227e.
        The four small-switch rows are 9.5 ns at worst (adder switch, ss_cold).
    * - 25
      - The PSRR fit started at the ripple onset, so its first residue was amplified before the ripple began
@@ -230,7 +230,7 @@ amplifiers, unless the column says otherwise.
        settled at every corner, and fits one ripple period with a drift term. A three-period fit of a long
        run of the worst sample gave 71.5 dB against 71.6 from one period (dev runs). Single residues scatter
        by about 4 uV against a 7.7 uV tone, so one-period windows scatter by 0.64 dB.
-     - ``psrr``: 66.6 dB at worst over 16 mismatch samples (tt sample 14), clean-clone run of a8346fc.
+     - ``psrr``: 66.6 dB at worst over 16 mismatch samples (tt sample 14), clean-clone run of 19c227e.
    * - 26
      - The stage's requirement on its reference and vcm sources was stated nowhere, and the benches drove them
        through 20 ohm. With refp, refn and vcm each through 50 ohm (200 pF kept), calibration latched code 15
@@ -240,7 +240,7 @@ amplifiers, unless the column says otherwise.
      - The datasheet requires at most 35 ohm with at least 200 pF on each pin. Calibration still latched the
        nearest code at 38 ohm at tt and ss_cold, and 40 ohm gave code 15 at ss_cold (dev runs). The stage and
        comparator benches run at 35 ohm.
-     - ``stage`` at 35 ohm: code 16 at every corner (-0.0095 % to +0.0065 %), clean-clone run of a8346fc.
+     - ``stage`` at 35 ohm: code 16 at every corner (-0.0095 % to +0.0065 %), clean-clone run of 19c227e.
        Over eight mismatch samples the worst is +0.0403 %, where sample 5 latched code 16 one code off the
        nearest (``signoff/pending``). A sample of the run of 52c3039 with the same kind of miss latched the
        same code through 20 and 30 ohm too (dev runs), so the miss does not come from the references.
@@ -253,26 +253,27 @@ amplifiers, unless the column says otherwise.
      - Cut what is simulated, not its accuracy: a comparison in two clocks, one bench from power-up for the
        stage and its common modes, the trim fault on the coupling network alone, shorter PSRR and settling
        runs, a clock generator with fewer slow sequential edges, and wider extracted fingers (table below).
-     - CPU per bench and in all, in the README: 316 CPU minutes and 46 minutes on 8 cores (clean-clone run of
-       a8346fc), still over the 150 that a 2-core machine needs (``ci_cpu`` in ``signoff/pending``).
+     - CPU per bench and in all, in the README: 328 CPU minutes and 47 minutes on 8 cores (clean-clone run of
+       19c227e), still over the 150 that a 2-core machine needs (``ci_cpu`` in ``signoff/pending``).
 
 Row 27 lever by lever, each measured on its own at tt against the circuit and benches before it (dev runs),
-and what the whole sign-off spent on each bench before and after (clean-clone runs of 52c3039 and a8346fc,
+and what the whole sign-off spent on each bench before and after (clean-clone runs of 52c3039 and 19c227e,
 analysis CPU minutes from ``scripts/bench_cpu.py``):
 
 =================================  ==========================================  ======================================
 Lever                              Saving on its own at tt (dev runs)          Benches in the whole run (minutes)
 =================================  ==========================================  ======================================
-a. comparison in two clocks        stage 1,019 to 884 s (-13 %), comparator    stage 246.3 to 139.0, calcomp 77.8
-                                   bench 186 to 127 s (-31 %)                  to 43.5, model 34.8 to 22.6
+a. comparison in two clocks        stage 1,019 to 884 s (-13 %), comparator    stage 246.3 to 144.8, calcomp 77.8
+                                   bench 186 to 127 s (-31 %)                  to 51.2, model 34.8 to 22.5
 b. one power-up bench              the common_mode bench, 12 runs              common_mode 27.1 to none
-c. faults on short benches         the trim fault's model bench at four        faults 1,092 to 179 s of wall time
+c. faults on short benches         the trim fault's model bench at four        faults 1,092 to 181 s of wall time
                                    corners to 4.4 s a corner
-d. shorter PSRR and settling runs  PSRR 422 to 270 s, settling about -20 %     psrr 143.6 to 58.3, settling 27.0 to
-                                                                               16.2
+d. shorter PSRR and settling runs  PSRR 422 to 270 s, settling about -20 %     psrr 143.6 to 57.2, settling 27.0 to
+                                                                               17.5
 e. clock generator                 20-clock stage 320 to 273 s (-15 %)         in stage, psrr, settling and model
 f. wider extracted fingers         20-clock stage -11 to -18 %                 in every bench with the amplifiers
 =================================  ==========================================  ======================================
 
-The whole of ``.ci/run`` went from 635 to 316 CPU minutes. What is left is the stage bench (139 minutes in
-twelve runs fixed by the rows, about 11.6 a run), the PSRR bench (58) and the comparator bench (44).
+The whole of ``.ci/run`` went from 635 to 328 CPU minutes. What is left is the stage bench (145 minutes in
+twelve runs fixed by the rows, about 12 a run), the PSRR bench (57) and the comparator bench (51). The phase
+rows of the new clock generator added 1.2 minutes.

@@ -39,7 +39,7 @@ output pins are separate ports, which the stage joins and the loop bench opens w
 ## Results
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit a8346fc, 46 minutes of wall time and 316 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI, one mismatch sample that calibrated one code off the nearest and two noisy model calibrations at ff_hot, stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 19c227e, 47 minutes of wall time and 328 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI, one mismatch sample that calibrated one code off the nearest and two noisy model calibrations at ff_hot, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.728 | deg | ff_hot | 67.728 | 73.346 | met on the schematic |
 | input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.38 | uV rms | ff_hot | 135.69 | 215.38 | met on the schematic |
 | input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 66.628 | dB | tt sample 14 | 66.628 | 76.916 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.27009 | mV | tt sample 2 | 0.034687 | 0.27009 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.26491 | mV | tt sample 2 | 0.032022 | 0.26491 | met on the schematic |
 | largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.016898 | pp | tt | 0.016898 | 0.016898 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
@@ -76,8 +76,14 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
 | settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
 | settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.10943 | mV | ff_hot | 0.06053 | 0.10943 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.11785 | mV | ff_hot | 0.051687 | 0.11785 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| gap from the fall of p1 to the rise of p2, with the stage's loads | at least 1 | 1.1422 | ns | ff_hot | 1.1422 | 1.6354 | met on the schematic |
+| gap from the fall of p1 to the rise of p2, with the stage's loads | at most 2 | 1.6354 | ns | ss_hot | 1.1422 | 1.6354 | met on the schematic |
+| gap from the fall of p2 to the rise of p1, with the stage's loads | at least 1 | 1.138 | ns | ff_hot | 1.138 | 1.6046 | met on the schematic |
+| gap from the fall of p2 to the rise of p1, with the stage's loads | at most 2 | 1.6046 | ns | ss_hot | 1.138 | 1.6046 | met on the schematic |
+| rise of p1e after the rise of p1 | at least 0 | 0.10558 | ns | ff_hot | 0.10558 | 0.17775 | met on the schematic |
+| rise of p2e after the rise of p2 | at least 0 | 0.09792 | ns | ff_hot | 0.09792 | 0.16953 | met on the schematic |
 | main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.1461 | mV | ff_hot | 1.0471 | 5.1461 | met on the schematic |
 | auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 3.4684 | mV | tt | 2.725 | 3.4684 | met on the schematic |
 | main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 5.6369 | mV | tt sample 5 | 0.39105 | 5.6369 | met on the schematic |
@@ -110,41 +116,42 @@ extraction and its own loop in `ota_main.toml` and `ota_aux.toml`), and prints `
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit a8346fc, with an empty HOME and nothing else running, timed with its
+`.ci/run` on a clean clone of commit 19c227e, with an empty HOME and nothing else running, timed with its
 children by `/usr/bin/time -v` (`env -i PATH=$PATH PDK_ROOT=/opt/pdk HOME=$(mktemp -d) CI=true /usr/bin/time -v
-bash .ci/run`), took 316 CPU minutes (18,832 s user and 122 s system) and 46 minutes of wall time on this
+bash .ci/run`), took 328 CPU minutes (19,538 s user and 140 s system) and 47 minutes of wall time on this
 8-core machine, against 635 and 97 minutes for 52c3039. CI must stay under 150 CPU minutes to finish well
-inside two hours on a 2-core machine, where this run would take about 160 minutes, so the limit is not met
-and stands in `signoff/pending` (`ci_cpu`). The stage bench takes 139 of them in twelve runs (four corners
-and eight mismatch samples, fixed by the rows), the PSRR bench 58 and the comparator bench 44. The planted
-faults took 179 s of wall time on top (1,092 s before). What each change saved, measured on its own at tt,
+inside two hours on a 2-core machine, where this run would take about 165 minutes, so the limit is not met
+and stands in `signoff/pending` (`ci_cpu`). The stage bench takes 145 of them in twelve runs (four corners
+and eight mismatch samples, fixed by the rows), the PSRR bench 57 and the comparator bench 51. The planted
+faults took 181 s of wall time on top (1,092 s before). What each change saved, measured on its own at tt,
 is in `doc/design_review.rst` (row 27) and `doc/design_notes.rst` (Cutting what is simulated). The same work
 varies from run to run and from machine to machine by up to a tenth.
 
-Analysis CPU time per bench in the run of a8346fc, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
+Analysis CPU time per bench in the run of 19c227e, from `python3 scripts/bench_cpu.py build/signoff/*/spec`
 run in the clone (the time that ngspice reports for its analyses, without reading the netlist; the runs of
 the planted faults are not in it, and a command bench is timed by the ngspice runs that it starts):
 
 | Bench | Runs | Analysis CPU (min) |
 |---|---|---|
-| residue/stage | 12 | 139.0 |
-| residue/psrr | 16 | 58.3 |
-| residue/calcomp | 20 | 43.5 |
-| residue/settling | 4 | 16.2 |
-| residue/loops | 4 | 5.5 |
-| residue/subadc_check | 4 | 4.1 |
-| ota_main/loops | 4 | 3.2 |
-| residue/noise | 4 | 1.9 |
+| residue/stage | 12 | 144.8 |
+| residue/psrr | 16 | 57.2 |
+| residue/calcomp | 20 | 51.2 |
+| residue/settling | 4 | 17.5 |
+| residue/loops | 4 | 4.5 |
+| residue/subadc_check | 4 | 3.8 |
+| ota_main/loops | 4 | 3.0 |
+| residue/noise | 4 | 1.8 |
 | ota_aux/loops | 4 | 1.5 |
-| residue/replica | 4 | 0.8 |
-| residue/small_switches | 4 | 0.3 |
+| residue/clock_phases | 4 | 1.2 |
+| residue/replica | 4 | 0.9 |
+| residue/small_switches | 4 | 0.4 |
 | residue/switch | 4 | 0.0 |
-| all decks | 84 | 274.3 |
-| residue/model | 4 | 22.6 (the ngspice runs that the command started) |
+| all decks | 88 | 287.9 |
+| residue/model | 4 | 22.5 (the ngspice runs that the command started) |
 | residue/flow | 1 | not timed (command bench) |
 | residue/logic | 1 | not timed (command bench) |
 | residue/trim | 4 | not timed (command bench) |
-| all ngspice runs | 88 | 296.9 |
+| all ngspice runs | 92 | 310.4 |
 
 The model bench runs the comparator deck, the coupling network, loops, noise, the sub-ADC threshold search
 and the fixed-code stage runs at every corner. The trim bench runs the coupling network alone, so that the

@@ -79,7 +79,7 @@ code 16, so refp and refn set the limit. The reference buffer must hold each pin
 the 40 ohm that failed, and the stage and comparator benches run at that value. The other block benches use
 20 ohm. These dev runs were made before the two-clock comparison, the new clock generator and the wider
 fingers, and have not been repeated since. The stage bench at 35 ohm still latched code 16 at every corner in
-the run of a8346fc.
+the run of 19c227e.
 
 ## Performance
 
@@ -90,7 +90,7 @@ arrays, comparators, clock generator). The noise row is an estimate from .noise 
 ngspice has no periodic noise analysis. The model rows come from the model bench.
 
 <!-- results start: written by scripts/doc_tables.py -->
-From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit a8346fc, 46 minutes of wall time and 316 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI, one mismatch sample that calibrated one code off the nearest and two noisy model calibrations at ff_hot, stand in `signoff/pending`.
+From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole) on a clean clone of commit 19c227e, 47 minutes of wall time and 328 CPU minutes on 8 cores. All three configurations ended in SIGNOFF PASS, and every row below was met. Both amplifiers are simulated as extracted from their layouts in every bench that holds them; signoff names such a row "on the schematic" because its bench also holds blocks that stay schematic (switches, capacitor arrays, comparators, clock generator), and a row without that word comes from a bench that holds only the drawn cells or from a logic or flow bench. The trim steps come from the schematic of the coupling network, the SNDR from the model with parameters from that run's block runs, and the noise row is an estimate from .noise plus sampled kT/C. In the same run, `signoff/ota_main.toml` and `signoff/ota_aux.toml` passed DRC (KLayout and Magic), LVS and extraction, and all four planted faults were caught. Items not yet built or met, among them the CPU time of CI, one mismatch sample that calibrated one code off the nearest and two noisy model calibrations at ff_hot, stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | phase margin of the auxiliary amplifier's common-mode loop | at least 55 | 67.728 | deg | ff_hot | 67.728 | 73.346 | met on the schematic |
 | input-referred differential noise, estimated from .noise plus sampled kT/C | at most 250 | 215.38 | uV rms | ff_hot | 135.69 | 215.38 | met on the schematic |
 | input-referred rejection of 20 mV of 1 MHz supply ripple, worst mismatch sample | at least 46 | 66.628 | dB | tt sample 14 | 66.628 | 76.916 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.27009 | mV | tt sample 2 | 0.034687 | 0.27009 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator, referred to the residue at its input capacitors, worst mismatch sample | at most 0.5 | 0.26491 | mV | tt sample 2 | 0.032022 | 0.26491 | met on the schematic |
 | largest difference between model and transistor gain error over the trim codes tried | at most 0.02 | 0.016898 | pp | tt | 0.016898 | 0.016898 | met on the schematic |
 | smallest gain change between adjacent trim codes, extracted from the coupling network | at least 0.025 | 0.052109 | % | ff_hot | 0.052109 | 0.065344 | met on the schematic |
 | largest gain change between adjacent trim codes, extracted from the coupling network | at most 0.075 | 0.065564 | % | ss_cold | 0.052395 | 0.065564 | met on the schematic |
@@ -127,8 +127,14 @@ From `.ci/run` (`make check`: every configuration in `signoff/`, each run whole)
 | settling of a comparator input select onto its input capacitor, to 1e-4 | at most 25 | 3.1444 | ns | ss_hot | 1.776 | 3.1444 | met on the schematic |
 | settling of the largest trim unit's select onto its unit, to 1e-4 | at most 25 | 5.1528 | ns | ss_hot | 2.665 | 5.1528 | met on the schematic |
 | settling of the auxiliary-side adder switch onto CA, to 1e-4 | at most 25 | 9.5243 | ns | ss_cold | 2.4968 | 9.5243 | met on the schematic |
-| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.10943 | mV | ff_hot | 0.06053 | 0.10943 | met on the schematic |
+| residual offset of the auto-zeroed calibration comparator driven by the signal path, referred to the residue at its input capacitors, nominal devices | at most 0.5 | 0.11785 | mV | ff_hot | 0.051687 | 0.11785 | met on the schematic |
 | wrong sub-ADC codes or overlapping DAC controls over six inputs either side of the thresholds | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| gap from the fall of p1 to the rise of p2, with the stage's loads | at least 1 | 1.1422 | ns | ff_hot | 1.1422 | 1.6354 | met on the schematic |
+| gap from the fall of p1 to the rise of p2, with the stage's loads | at most 2 | 1.6354 | ns | ss_hot | 1.1422 | 1.6354 | met on the schematic |
+| gap from the fall of p2 to the rise of p1, with the stage's loads | at least 1 | 1.138 | ns | ff_hot | 1.138 | 1.6046 | met on the schematic |
+| gap from the fall of p2 to the rise of p1, with the stage's loads | at most 2 | 1.6046 | ns | ss_hot | 1.138 | 1.6046 | met on the schematic |
+| rise of p1e after the rise of p1 | at least 0 | 0.10558 | ns | ff_hot | 0.10558 | 0.17775 | met on the schematic |
+| rise of p2e after the rise of p2 | at least 0 | 0.09792 | ns | ff_hot | 0.09792 | 0.16953 | met on the schematic |
 | main amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 5.1461 | mV | ff_hot | 1.0471 | 5.1461 | met on the schematic |
 | auxiliary amplifier's output common mode against 0.9 V after 23 clocks from power-up | at most 10 | 3.4684 | mV | tt | 2.725 | 3.4684 | met on the schematic |
 | main amplifier's output common mode against 0.9 V after 23 clocks, worst mismatch sample | at most 20 | 5.6369 | mV | tt sample 5 | 0.39105 | 5.6369 | met on the schematic |
@@ -151,7 +157,7 @@ the transistors' gain error at codes 0, 16 and 31 without calibration. Code 16 i
 the model's figure beside it is the product-of-errors prediction.
 
 <!-- model start: written by scripts/doc_tables.py -->
-From the model bench of the clean-clone run of a8346fc (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, the comparator offset from the comparator bench driven by the signal path, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
+From the model bench of the clean-clone run of 19c227e (both amplifiers extracted). Gain errors are signed, without calibration; the transistor figures come from the fixed-code stage run and the model figures from the equations with that corner's parameters. The sub-ADC thresholds come from a search of each comparator's input, the comparator offset from the comparator bench driven by the signal path, and the comparator noise per decision, referred to the residue span, is an estimate from the kT/C of its summing nodes and a .noise run of its preamplifier. The model's code is that of one noisy calibration (seed 1) in the model, and the SNDR that of a 4096-sample sine at that code.
 
 | Corner | Untrimmed, transistors (%) | Predicted, model (%) | Code 0, transistors (%) | Code 0, model (%) | Code 31, transistors (%) | Code 31, model (%) | k | Sub-ADC low (mV) | Sub-ADC high (mV) | Comparator noise (mV) | Main loop (dB) | Aux loop (dB) | Model's code | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -171,21 +177,21 @@ coherent sine near Nyquist (-0.5 dBFS), and a full-scale ramp with 256 samples i
 that most seeds latched. The gain error limit is 0.15 % (stretch 0.05 %) and the SNDR stretch is 58 dB.
 
 <!-- records start: written by scripts/doc_tables.py -->
-From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of a8346fc (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
+From `make records RUN=...` on the parameters that the model bench wrote in the clean-clone run of 19c227e (model, 1000 seeds a corner, noise on). Gain errors are signed means and their spread over the seeds, the worst is the largest magnitude, and DNL and INL are the largest magnitudes from the ramp.
 
 | Corner | Seeds | Latched codes (seeds) | Nearest code | Mean gain error (%) | Sigma (%) | Worst (%) | Seeds over 0.15 % | Seeds over 0.05 % | SNDR (dB) | SFDR (dB) | DNL (LSB) | INL (LSB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 14 (5), 15 (353), 16 (595), 17 (47) | 16 | 0.0065 | 0.0341 | 0.1078 | 0 | 52 | 60.81 | 86.1 | 0.074 | 0.080 |
-| ss_cold | 1000 | 15 (230), 16 (753), 17 (17) | 16 | 0.0018 | 0.0298 | 0.0787 | 0 | 247 | 61.08 | 85.2 | 0.082 | 0.063 |
-| ss_hot | 1000 | 14 (4), 15 (321), 16 (628), 17 (47) | 16 | 0.0063 | 0.0369 | 0.1209 | 0 | 372 | 60.82 | 85.9 | 0.074 | 0.080 |
-| ff_hot | 1000 | 13 (2), 14 (18), 15 (352), 16 (512), 17 (115), 18 (1) | 16 | 0.0193 | 0.0372 | 0.1648 | 2 | 373 | 60.57 | 87.3 | 0.078 | 0.070 |
+| tt | 1000 | 14 (5), 15 (348), 16 (597), 17 (50) | 16 | 0.0060 | 0.0342 | 0.1078 | 0 | 55 | 60.81 | 86.1 | 0.074 | 0.080 |
+| ss_cold | 1000 | 15 (223), 16 (758), 17 (19) | 16 | 0.0012 | 0.0297 | 0.0787 | 0 | 242 | 61.08 | 85.2 | 0.082 | 0.063 |
+| ss_hot | 1000 | 14 (3), 15 (317), 16 (631), 17 (49) | 16 | 0.0057 | 0.0368 | 0.1209 | 0 | 369 | 60.82 | 85.9 | 0.074 | 0.080 |
+| ff_hot | 1000 | 13 (2), 14 (18), 15 (349), 16 (512), 17 (117), 18 (2) | 16 | 0.0189 | 0.0375 | 0.1648 | 2 | 371 | 60.57 | 87.3 | 0.078 | 0.070 |
 <!-- records end -->
 
 At tt, ss_cold and ss_hot no seed ends above the gain error limit of 0.15 % (0.121 % at worst, ss_hot). At
 ff_hot 2 of the 1000 seeds latch code 13, three steps from the nearest, and end at 0.165 %, which stands in
 `signoff/pending`. In the run of 52c3039 no seed ended above it, so the corner sits at the edge of the noise
 tail. With 16 tracking comparisons instead of 8 (51 clocks of calibration), the same parameters gave no seed
-above 0.15 % and 0.111 % at worst (model, 1000 seeds). The stretch goal of 0.05 % is missed in 52 (tt) to 373
+above 0.15 % and 0.111 % at worst (model, 1000 seeds). The stretch goal of 0.05 % is missed in 55 (tt) to 371
 (ff_hot) of the 1000 seeds, because one trim step (0.052 % at ff_hot to 0.065 % at ss_cold) is about the
 stretch goal itself, and the comparator noise (0.65 to 1.02 mV per decision) moves the latched code from the
 nearest one in a quarter to almost half of the seeds. The model's noisy calibrations centre on code 16 at every corner, as the transistor
@@ -196,7 +202,7 @@ stage does.
 The plots are made by `scripts/datasheet_plots.py` (`make datasheet-plots`) from the sign-off run and the
 model records named below.
 
-The sign-off run is the clean-clone run of a8346fc (`.ci/run`), and the model records were made by `make records` from its
+The sign-off run is the clean-clone run of 19c227e (`.ci/run`), and the model records were made by `make records` from its
 model bench. Every transistor curve is at the four corners with both amplifiers extracted from their layouts
 and the other blocks as schematics.
 
@@ -204,35 +210,35 @@ and the other blocks as schematics.
 
 Held residue over the stage bench's input staircase after calibration, against the ideal 2 vin - d vref, and
 each level's error in 10-bit LSB at the input with the mean offset removed. The worst level is 0.029 LSB at
-tt and 0.026 LSB at ss_cold (stage bench, the clean-clone run of a8346fc).
+tt and 0.026 LSB at ss_cold (stage bench, the clean-clone run of 19c227e).
 
 ![Settling](settling.png)
 
 Residue through the 45 ns amplify phase after a full-scale step of either sign, and its error against the
-residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of a8346fc).
+residue settled in the long amplify phases of the same run (settling bench, the clean-clone run of 19c227e).
 
 ![Loop gains](loop_gains.png)
 
 Magnitude and phase of the main and auxiliary differential loop gains in the amplify phase (loop bench,
-the clean-clone run of a8346fc).
+the clean-clone run of 19c227e).
 
 ![Noise density](noise_density.png)
 
 Noise density of the residue across the adder capacitors in the amplify phase, and referred to the input by
 the stage gain of 2. This is an estimate from .noise, because ngspice has no periodic noise analysis, and the
-sampled kT/C is not in it (noise bench, the clean-clone run of a8346fc).
+sampled kT/C is not in it (noise bench, the clean-clone run of 19c227e).
 
 ![Calibration](calibration.png)
 
 Trim code and done against clocks after reset release, through calibration and the staircase that follows.
 Calibration ends at code 16 at every corner, and done rises 35 clocks after reset release (stage bench,
-the clean-clone run of a8346fc).
+the clean-clone run of 19c227e).
 
 ![Spectrum](spectrum.png)
 
 Output spectrum of the pipeline in dBFS for a coherent sine of 32,635 cycles in 65,536 samples at 10 MS/s
 (4.98 MHz, -0.5 dBFS), with the stage's estimated noise, at the code that most seeds latched. This comes from
-the model (`make records`, parameters from the clean-clone run of a8346fc).
+the model (`make records`, parameters from the clean-clone run of 19c227e).
 
 ![Main amplifier layout](ota_main_layout.png) ![Auxiliary amplifier layout](ota_aux_layout.png)
 
