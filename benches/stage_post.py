@@ -193,8 +193,8 @@ def common_mode_figures(data, clock_edges, converted, logic_high):
     """Both common modes after CM_CLOCKS clocks, and the main amplifier's memory from then on.
 
     The memory is the part of the main output at the end of a sample phase that follows the residue
-    before it, fitted over every full-scale residue with a constant beside it, so that the main amplifier's
-    own offset in the sample phase is not taken for memory.
+    before it, fitted over every residue of at least a quarter of full scale with a constant beside it,
+    so that the main amplifier's own offset in the sample phase is not taken for memory.
     """
     if clock_edges.size <= CM_CLOCKS:
         raise MeasurementError(f"the run has {clock_edges.size} clocks, fewer than the {CM_CLOCKS + 1} needed")

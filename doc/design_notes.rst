@@ -518,7 +518,7 @@ Common modes read in the stage
    drawn cell's parasitics. The cell with wider fingers gave 7.2 mV at ff_hot in the stage (dev run). The
    dummy on ``cmctl`` moves it by about 6 mV a unit (schematic, old bench at ff_hot: -7.1 mV with two
    units, +4.3 mV with none), which is the knob if it moves again. The memory is now fitted over every
-   full-scale residue from clock 23 on, with a constant beside it, because under mismatch the main
+   residue of at least 0.2 V from clock 23 on, with a constant beside it, because under mismatch the main
    amplifier's own offset in the sample phase (1.9 mV in sample 4) read as memory in a single reading.
 
 Calibration half a step low under comparator noise
