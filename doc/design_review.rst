@@ -32,7 +32,7 @@ stands in ``signoff/pending``.
      - The main outputs are shorted in p1 (``xshm``), and so are the first-stage outputs inside ``ota_main``
        (row 12).
      - ``settling`` (full-scale steps from the opposite residue) and the alternating staircase in ``stage``.
-       ``stage`` prints the memory left after each sample phase that follows a full-scale residue.
+       ``stage`` fits the memory left after each sample phase that follows a large residue.
    * - 3
      - At ss_cold a regular-threshold transmission gate is off at mid-scale (80 kohm at 0.9 V).
      - blocking
