@@ -132,17 +132,18 @@ loop run found no amplifier and failed at every corner. The model bench now runs
 ``--trim-only``, which stops after the coupling network.
 
 In the run below every row is met, and the comparator is the tightest block. Its offset, driven by the
-signal path with the references behind 35 ohm and searched from an 8 mV first step over nine comparisons,
-reaches 0.40 mV at fs_hot_highv and 0.29 mV at sf_hot_highv, against 0.5 mV: the skewed corners at high
-temperature and high supply are where it comes nearest its limit. A run of the same circuits before the
-search was widened gave 0.39 mV at fs_hot_highv.
+signal path with the references behind 35 ohm and searched from an 8 mV first step over nine two-clock
+comparisons, reaches 0.40 mV at fs_hot_highv and 0.29 mV at sf_hot_highv, against 0.5 mV: the skewed
+corners at high temperature and high supply are where it comes nearest its limit. The run of 29d33b2, with
+the three-clock comparison, the first clock generator and the narrower fingers, gave the same 0.40 mV at
+fs_hot_highv, and its auxiliary common mode reached 8.8 mV (ff_cold_highv), against 5.0 mV now.
 
 Results
 -------
 
 .. crossed results start: written by scripts/crossed_table.py
 
-From ``signoff run corners/crossed.toml -j 7`` on commit 29d33b2, 100 CPU minutes with at most 7 simulations at a time. Figures come from these netlists: configured, schematic.
+From ``signoff run corners/crossed.toml -j 7`` on commit 219975f, 91 CPU minutes with at most 7 simulations at a time. Figures come from these netlists: configured, schematic.
 
 =====================  ======  ==============  =============  ==================  =========  =========  ============  ============  =============  ============================
 Row                    Unit    Limit           ss_cold_lowrc  ff_hot_lowv_highrc  sf_cold    fs_cold    sf_hot_highv  fs_hot_highv  ff_cold_highv  Worst
@@ -155,19 +156,19 @@ short_settling         ns      at most 25      6.953          3.529             
 select_settling        ns      at most 25      2.075          2.448               2.476      1.736      2.601         2.188         1.733          2.601 (sf_hot_highv)
 trim_select_settling   ns      at most 25      3.117          4.014               3.895      2.731      4.084         3.438         2.725          4.084 (sf_hot_highv)
 adder_switch_settling  ns      at most 25      7.484          5.706               9.663      4.719      3.45          3.164         2.183          9.663 (sf_cold)
-pm_main                deg     at least 55     83.88          85.2                91.44      84.14      86.73         80.53         90.66          80.53 (fs_hot_highv)
-pm_aux                 deg     at least 55     102.2          95.17               104.1      97.86      91.52         90.24         90.01          90.01 (ff_cold_highv)
-pm_cm_main             deg     at least 55     92.91          129.4               113.5      148.1      115.5         144.7         123.1          92.91 (ss_cold_lowrc)
-pm_cm_aux              deg     at least 55     71.82          69.39               69.93      69.22      67.9          66.7          66.42          66.42 (ff_cold_highv)
-pm_servo_main          deg     at least 55     91.28          90.68               90.77      90.74      90.77         90.67         90.37          90.37 (ff_cold_highv)
-pm_replica_aux         deg     at least 55     79.7           79.39               80.58      78.58      81.31         77.75         77.55          77.55 (ff_cold_highv)
-noise                  uV rms  at most 250     156.7          182.3               148.8      152.1      200.3         200.1         162.3          200.3 (sf_hot_highv)
-main_common_mode       mV      at most 10      3.655          5.541               1.845      6.534      4.422         0.5475        2.618          6.534 (fs_cold)
-aux_common_mode        mV      at most 10      5.935          6.431               6.633      6.468      8.751         8.239         8.807          8.807 (ff_cold_highv)
-main_memory            %       at most 0.05    0.002015       0.0005255           4.609e-05  2.802e-05  2.546e-06     3.918e-05     1.79e-07       0.002015 (ss_cold_lowrc)
+pm_main                deg     at least 55     82.33          84.51               90.02      82.91      85.77         79.55         89.72          79.55 (fs_hot_highv)
+pm_aux                 deg     at least 55     102.1          94.87               103.7      97.63      91.3          90.1          90             90 (ff_cold_highv)
+pm_cm_main             deg     at least 55     99.61          131.7               114.6      115.9      117.2         142.4         126.3          99.61 (ss_cold_lowrc)
+pm_cm_aux              deg     at least 55     73.46          69.38               71.14      70.74      67.94         67.32         67.41          67.32 (fs_hot_highv)
+pm_servo_main          deg     at least 55     91.4           90.76               90.81      90.86      90.83         90.77         90.44          90.44 (ff_cold_highv)
+pm_replica_aux         deg     at least 55     82.21          79.3                81.86      80.53      80.43         78.25         78.55          78.25 (fs_hot_highv)
+noise                  uV rms  at most 250     156.7          182.5               149.7      151.9      200.3         200           162.3          200.3 (sf_hot_highv)
+main_common_mode       mV      at most 10      3.35           5.387               1.734      6.057      4.984         0.4542        2.961          6.057 (fs_cold)
+aux_common_mode        mV      at most 10      2.362          3.719               3.484      3.477      5.001         4.469         4.989          5.001 (sf_hot_highv)
+main_memory            %       at most 0.05    0.002529       0.0005222           5.673e-05  2.638e-05  3.067e-06     3.816e-05     1.77e-07       0.002529 (ss_cold_lowrc)
 subadc_function        codes   at most 0       0              0                   0          0          0             0             0              0 (ss_cold_lowrc)
-cal_offset             mV      at most 0.5     0.1096         0.1492              0.07397    0.08735    0.2901        0.4043        0.1959         0.4043 (fs_hot_highv)
-settling               %       at most 0.05    0.0002572      0.0006269           0.0002657  0.0008657  0.0006491     0.0002796     0.0001466      0.0008657 (fs_cold)
+cal_offset             mV      at most 0.5     0.09842        0.1723              0.05751    0.08238    0.2881        0.397         0.1059         0.397 (fs_hot_highv)
+settling               %       at most 0.05    0.0004142      0.0002255           0.0004188  0.0006613  0.00011       0.0005961     0.0009499      0.0009499 (ff_cold_highv)
 =====================  ======  ==============  =============  ==================  =========  =========  ============  ============  =============  ============================
 
 Every row is met at every crossed corner.
