@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who saw only the specification and the plan, and each
-finding below was shown with a failing case. A second set of cases (rows 12 to 15) was found later by
-reading the plan and the specification, rows 23 to 26 came from driving each block as the finished stage
-drives it, and row 27 from the CPU time of the whole sign-off. Every fix is in the circuit, the logic or a bench, and no limit was
-eased. The last column names the run that covers the case, with figures from the sign-off run that the
-README names. Where that part is not built yet, the case
-stands in ``signoff/pending``.
+The plan was reviewed before design by readers who saw only the specification and the plan, and each finding
+below was shown with a failing case. A second set of cases (rows 12 to 15) was found later by reading the plan
+and the specification, rows 23 to 26 came from driving each block as the finished stage drives it, row 27 from
+the CPU time of the whole sign-off, and row 28 from whole-stage runs read after p2 falls. Every fix is in the
+circuit, the logic, a bench or the datasheet, and no limit was eased. The last column names the run that
+covers the case, with figures from the sign-off run that the README names. Where that part is not built yet,
+the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,12 @@ amplifiers, unless the column says otherwise.
        runs, a clock generator with fewer slow sequential edges, and wider extracted fingers (table below).
      - CPU per bench and in all, in the README: 328 CPU minutes and 47 minutes on 8 cores (clean-clone run of
        19c227e), still over the 150 that a 2-core machine needs (``ci_cpu`` in ``signoff/pending``).
+   * - 28
+     - The datasheet did not say which CA plates face the next stage's summing nodes; the main-side plates
+       take their switch's charge when p2 falls.
+     - major
+     - The datasheet's timing and pins name resap and resan.
+     - The datasheet alone, no run.
 
 Row 27 lever by lever, each measured on its own at tt against the circuit and benches before it (dev runs),
 and what the whole sign-off spent on each bench before and after (clean-clone runs of 52c3039 and 19c227e,

@@ -30,7 +30,10 @@ full scale, weighed against 2 vref by a comparator.
 
 The clock is high in the sample phase (p1). The amplify phase (p2) follows after a gap of at most 2 ns, and
 the residue is frozen when the auxiliary side of CA opens at the fall of p2e, 45 ns after p2 rises at every
-corner. The next stage reads the residue across CA between the falls of p2e and p2.
+corner. The next stage reads the residue across CA between the falls of p2e and p2. It takes the residue as the
+charge on the auxiliary-side plates, with resap and resan on its summing nodes and resmp and resmn on its driven
+side. The main-side plates take their switch's charge when p2 falls, so their charge, and the voltage across CA
+after that fall, is not the residue.
 
 ## Pins
 
@@ -46,7 +49,7 @@ corner. The next stage reads the residue across CA between the falls of p2e and 
 | trim[4:0] | input | trim code of Cc from cal_ctrl |
 | cmp | output | calibration comparator decision ("span larger than 2 vref"), held until the next strobe |
 | dhi, dlo | output | sub-ADC thermometer code (d = +1 with both high, -1 with both low) |
-| resmp, resmn, resap, resan | output | adder plates, main and auxiliary side; the residue is (resap - resmn) - (resan - resmp) |
+| resmp, resmn, resap, resan | output | adder plates, main and auxiliary side; the residue is (resap - resmn) - (resan - resmp); the next stage's summing nodes take resap and resan |
 
 The calibration controller `cal_ctrl` (`rtl/cal_ctrl.sv`) drives the calibration pins. It waits for the
 common-mode loops for 8 clocks, binary-searches the trim code from code 16 with one bit every two clocks
