@@ -256,8 +256,8 @@ amplifiers, unless the column says otherwise.
      - CPU per bench and in all, in the README: 328 CPU minutes and 47 minutes on 8 cores (clean-clone run of
        19c227e), still over the 150 that a 2-core machine needs (``ci_cpu`` in ``signoff/pending``).
    * - 28
-     - The datasheet did not say which CA plates face the next stage's summing nodes; the main-side plates
-       take their switch's charge when p2 falls.
+     - The datasheet did not pass row 7's hazard to the next stage: it named no CA plates for its summing
+       nodes.
      - major
      - The datasheet's timing and pins name resap and resan.
      - The datasheet alone, no run.
